@@ -1,0 +1,71 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# leaf cells, netlisted from their schematics
+CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap \
+         matramp_reset_switch matramp_stop_switch matramp_ladder matramp_comparator
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists logic test test-measure test-logic signoff clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a .xschem folder in HOME, so it gets a home of its own
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# control logic
+LOGIC := $(BUILD)/logic
+
+logic: $(LOGIC)/matramp_ctrl_cosim.vvp
+
+# the wrapper goes first, so that its timescale holds for matramp_ctrl too
+$(LOGIC)/matramp_ctrl_cosim.vvp: rtl/matramp_ctrl_cosim.sv rtl/matramp_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s matramp_ctrl_cosim -o $@ $^
+
+$(LOGIC)/matramp_ctrl_tb.vvp: verif/matramp_ctrl_tb.sv rtl/matramp_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s matramp_ctrl_tb -o $@ $^
+
+# ngspice expands ROOT in an .include path but not in a model string, so the
+# deck and its include get the substitution that signoff makes in its benches
+$(LOGIC)/ctrl_cosim.sp: tests/cases/ctrl_cosim.sp benches/ctrl_xspice.inc
+	@mkdir -p $(@D)
+	sed 's|\$$ROOT|$(CURDIR)|g' benches/ctrl_xspice.inc > $(LOGIC)/ctrl_xspice.inc
+	sed -e 's|\$$ROOT/benches/ctrl_xspice.inc|ctrl_xspice.inc|' -e 's|\$$ROOT|$(CURDIR)|g' $< > $@
+
+# a .vvp that Icarus cannot run leaves ngspice waiting, hence the time-out
+test-logic: logic $(LOGIC)/matramp_ctrl_tb.vvp $(LOGIC)/ctrl_cosim.sp
+	vvp -n $(LOGIC)/matramp_ctrl_tb.vvp > $(LOGIC)/matramp_ctrl_tb.log; status=$$?; \
+	  cat $(LOGIC)/matramp_ctrl_tb.log; test $$status -eq 0
+	cd $(LOGIC) && timeout 300 ngspice -b ctrl_cosim.sp > ctrl_cosim.log 2>&1; status=$$?; \
+	  grep '^ctrl_cosim' ctrl_cosim.log; test $$status -eq 0 && grep -q '^ctrl_cosim: pass' ctrl_cosim.log
+
+# measurement scripts
+
+test-measure:
+	tclsh tests/measure.test
+
+# whole sign-off: only SIGNOFF PASS is signed off, and OPEN means that all that
+# failed stands in signoff/pending
+signoff: all
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); \
+	signoff run signoff/matramp.toml 2>&1 | tee $(BUILD)/signoff-run.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	test $$status -eq 0 && tail -n 1 $(BUILD)/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: all test-measure test-logic signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,270 @@
+namespace eval bench {
+    variable root [pwd]
+}
+lappend auto_path [file join $bench::root measure]
+package require matramp::measure
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bench: $name is not set, so this bench must run through signoff"
+    }
+    return $::env($name)
+}
+
+proc bench::dir {} {
+    return [bench::env SIGNOFF_DIR]
+}
+
+proc bench::vdd {} {
+    return [bench::env SIGNOFF_VDD]
+}
+
+# a deck with the corner's header, the cells and the upper levels
+proc bench::deck {name title body} {
+    variable root
+    set path [file join [bench::dir] $name.sp]
+    set out [open $path w]
+    puts $out $title
+    puts $out ".include [bench::env SIGNOFF_HEADER]"
+    puts $out ".include [bench::env SIGNOFF_NETLIST]"
+    puts $out ".include [file join $root spice matramp_integrator.spice]"
+    puts $out ".include [file join $root spice matramp_analog.spice]"
+    puts $out ".options num_threads=1 reltol=1e-4"
+    puts $out $body
+    puts $out ".end"
+    close $out
+    return $path
+}
+
+# ngspice in the run folder; an error line, a non-zero exit or a hang voids the
+# run. Its notes go to stderr, which is kept apart so that they cannot split a
+# result line.
+proc bench::run {name {minutes 30}} {
+    set dir [bench::dir]
+    set log [file join $dir $name.log]
+    set errors [file join $dir $name.err]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec timeout [expr {$minutes * 60}] ngspice -b $name.sp > $log 2> $errors} message]
+    cd $here
+    if {$failed} {
+        error "bench: ngspice failed on $name.sp ($message), see $log"
+    }
+    set texts {}
+    foreach file [list $log $errors] {
+        set channel [open $file]
+        lappend texts [read $channel]
+        close $channel
+    }
+    foreach text $texts {
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+                error "bench: ngspice reported '[string trim $line]' in $dir"
+            }
+        }
+    }
+    return [lindex $texts 0]
+}
+
+# results that a deck echoes as "result NAME = VALUE"
+proc bench::results {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^result\s+(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "bench: result $name is not a number: '$value'"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc bench::result {values name} {
+    if {![dict exists $values $name]} {
+        error "bench: the run printed no result $name"
+    }
+    return [dict get $values $name]
+}
+
+# a figure for signoff, on stdout and nowhere else
+proc bench::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "bench: figure $name is not a number: '$value'"
+    }
+    puts stdout [format "%s = %.6g" $name $value]
+}
+
+proc bench::note {text} {
+    puts stderr $text
+}
+
+# sink current of every trim code at the virtual ground, and the feedback capacitor
+proc bench::trim_search {} {
+    set vdd [bench::vdd]
+    set body [string map [list @VDD@ $vdd] {
+vdd vdd 0 {vdd}
+iref 0 src {ibias}
+rref src ibias 1k
+xbias ibias nbias ncas pbias vdd 0 matramp_bias
+xsink sink nbias ncas trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 matramp_sink
+vsum sink 0 0.4
+vt5 trim5 0 0
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vcap top 0 dc 0 ac 1
+xcap top 0 matramp_cap
+.control
+set code = 0
+while $code < 64
+  let c = $code
+  let v5 = floor(c/32)*@VDD@
+  let v4 = (floor(c/16) - 2*floor(c/32))*@VDD@
+  let v3 = (floor(c/8) - 2*floor(c/16))*@VDD@
+  let v2 = (floor(c/4) - 2*floor(c/8))*@VDD@
+  let v1 = (floor(c/2) - 2*floor(c/4))*@VDD@
+  let v0 = (c - 2*floor(c/2))*@VDD@
+  alter vt5 dc = v5
+  alter vt4 dc = v4
+  alter vt3 dc = v3
+  alter vt2 dc = v2
+  alter vt1 dc = v1
+  alter vt0 dc = v0
+  op
+  let current = -i(vsum)
+  echo "result i$code = $&current"
+  let code = c + 1
+  set code = "$&code"
+end
+ac lin 1 1meg 1meg
+let cf = -imag(i(vcap))/(2*pi*1e6)
+echo "result cf = $&cf"
+.endc
+}]
+    bench::deck trim_search "matramp trim search: sink current of every code" $body
+    set values [bench::results [bench::run trim_search]]
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend currents [bench::result $values i$code]
+    }
+    return [dict create currents $currents cf [bench::result $values cf]]
+}
+
+# the code that the search holds at this corner and sample, and its slope
+proc bench::trimmed {} {
+    set search [bench::trim_search]
+    set currents [dict get $search currents]
+    set capacitance [dict get $search cf]
+    set code [::matramp::measure::trim_pick $currents $capacitance]
+    set slope [expr {[lindex $currents $code] / $capacitance}]
+    bench::note "trim search holds code $code, [format %.4g [expr {$slope * 1e-6}]] V/us"
+    return [dict create code $code slope $slope currents $currents cf $capacitance]
+}
+
+# supply, reference and bias current of the bench
+proc bench::sources {{supply "{vdd}"}} {
+    return "
+vdd vdd 0 $supply
+vref vref_source 0 {vref}
+rref vref_source vref 100
+iref 0 ibias {ibias}
+rbias ibias 0 1g
+"
+}
+
+# the analog block with the logic's input and the sampling load on OUT
+proc bench::dut {{load "cload out 0 2p"}} {
+    return "
+xdut out vref ibias clk trim5 trim4 trim3 trim2 trim1 trim0 rst stop tapsel cmpen cmp vdd 0 matramp_analog
+ccmp cmp 0 5f
+$load
+"
+}
+
+# the samples of a wave from a time on
+proc bench::after {wave time} {
+    set part {}
+    foreach sample $wave {
+        if {[lindex $sample 0] >= $time} {
+            lappend part $sample
+        }
+    }
+    return $part
+}
+
+# stimulus: kit inverters on the block's own supply drive every digital input,
+# so a supply sine reaches the clock and switch drivers as it would on chip
+proc bench::drivers {} {
+    return {
+.subckt driver in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+.ends driver
+}
+}
+
+# clock edges rise at 0.25 us and every 0.5 us after it
+proc bench::clock_edge {time} {
+    return [expr {0.25e-6 + 0.5e-6 * ceil(($time - 0.25e-6) / 0.5e-6)}]
+}
+
+# a digital input from a list of {time level} events, through a driver
+proc bench::digital {name node events} {
+    set points [list 0 [expr {[lindex $events 0 1] ? 0 : "{vdd}"}]]
+    foreach event [lrange $events 1 end] {
+        lassign $event time level
+        set time [expr {$time + 5e-9}]
+        set before [expr {[lindex $points end] eq "0" ? 0 : "{vdd}"}]
+        set after [expr {$level ? 0 : "{vdd}"}]
+        lappend points [format %.4e $time] $before [format %.4e [expr {$time + 2e-9}]] $after
+    }
+    return "v$name ${name}_in 0 pwl([join $points { }])\nxd$name ${name}_in $node vdd 0 driver\n"
+}
+
+proc bench::clock {node} {
+    return "vclock clock_in 0 pulse({vdd} 0 0.25u 2n 2n 248n 500n)\nxdclock clock_in $node vdd 0 driver\n"
+}
+
+proc bench::trim_inputs {code} {
+    set text ""
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        append text [bench::digital trim$bit trim$bit [list [list 0 [expr {($code >> $bit) & 1}]]]]
+    }
+    return $text
+}
+
+# a trial-like ramp that moves tapsel to tap 23, a reset that returns it to
+# tap 9, then a full ramp of 104 clocks; without the trial, the reset and the
+# full ramp alone. Returns the events and the key times.
+proc bench::ramp_sequence {slope {clocked 0} {trial 1}} {
+    set release1 4.25e-6
+    if {$trial} {
+        set tap [bench::clock_edge [expr {$release1 + 0.05 / $slope + 1.0e-6}]]
+        set reset2 [bench::clock_edge [expr {$release1 + 0.75 / $slope + 1.0e-6}]]
+        set release2 [expr {$reset2 + 4.0e-6}]
+        set tapsel [list {0 0} [list $tap 1] [list $reset2 0]]
+        set rst [list {0 1} [list $release1 0] [list $reset2 1] [list $release2 0]]
+        set cmpen [list {0 0} {2.75e-6 1} [list $reset2 0] [list [expr {$release2 - 1.5e-6}] $clocked]]
+    } else {
+        set reset2 0
+        set release2 $release1
+        set tap [bench::clock_edge [expr {$release1 + 0.05 / $slope + 1.0e-6}]]
+        set tapsel [list {0 0} [list $tap $clocked]]
+        set rst [list {0 1} [list $release1 0]]
+        set cmpen [list {0 0} [list 2.75e-6 $clocked]]
+    }
+    set stop [expr {$release2 + 52.0e-6}]
+    return [dict create rst $rst stop [list {0 0} [list $stop 1]] tapsel $tapsel cmpen $cmpen \
+        release1 $release1 tap $tap reset2 $reset2 release2 $release2 stop_time $stop end [expr {$stop + 0.5e-6}]]
+}
+
+proc bench::ramp_inputs {sequence} {
+    set text ""
+    foreach signal {rst stop tapsel cmpen} {
+        append text [bench::digital $signal $signal [dict get $sequence $signal]]
+    }
+    return $text
+}

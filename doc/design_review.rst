@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They
+worked concrete cases through it and reported only faults they could show. The
+table keeps each fault with the case that shows it, its severity, the fix taken
+into the design and the test or run that now covers it. A fault whose covering
+run is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Keeping a bit only for N > 70 holds a code whose ramp runs 0 to 2.3% slow.
+       With the comparator and ladder terms the worst case at ff_hot (Cf 8.8 pF,
+       code 12 to 13) reached 51.26 us, over the 51.25 us limit.
+     - serious
+     - The bit is kept for N >= 70. The trim step is budgeted as 1/(100 + code)
+       with a 2 sigma carry error, which gives -1.74% to +1.61%.
+     - Logic testbench cases with counts of 69, 70 and 71 at a decision. The
+       duration row on the model at every corner and sample is not built yet.
+   * - R2
+     - Decisions already in the synchroniser after the 0.45 V crossing were
+       taken against tap 9 and stopped the count at N = 1 or 2, which cleared
+       every bit. An unclocked comparator still held the 1.15 V decision of the
+       previous trial at release and raised CAL_FAULT.
+     - serious
+     - Tapsel returns to tap 9 on the first reset clock, the comparator is
+       clocked in the last 3 reset clocks, the start check uses a decision
+       taken in reset, 4 samples are discarded after a tap change and a low
+       must be seen before a high ends the count.
+     - Logic testbench: crossings at every clock phase, a comparator that holds
+       its decision while unclocked. The top bench prints the trial count.
+   * - R3
+     - After one decision from code 32 a 104-clock ramp spans only 0.82 V at tt
+       and 0.93 V at the extreme corners, so the whole-circuit run could not
+       show a full ramp of 1.0 V.
+     - serious
+     - TRIM_IN and TRIM_LOAD load bits 5 to 1 and search bit 0 alone. The top
+       bench loads them from a trim search on the transistors of its own corner
+       and sample.
+     - Rows function_tt_span, function_tt_decision, function_span and
+       function_decision (top bench).
+   * - R4
+     - At code 32 and ss_cold a 52 us ramp stops at 1.33 V, below the INL
+       window, and code 0 needs 71 us for 1.00 V. A supply-rejection run at code
+       32 never reaches the top of a trimmed ramp.
+     - serious
+     - inl, psrr, settle and top run at the code found by a trim search on the
+       sink currents of their corner and sample. The INL fit fails on a ramp
+       that does not cover 0.45 to 1.35 V. The trim bench takes its slope from
+       a short segment. Headroom is budgeted at a 1.57 V supply.
+     - Rows inl, psrr and trim_reaches_* at every corner. The tcltest case of
+       inl_fit on a ramp that stops short.
+   * - R5
+     - A RECAL at clock 50 of a full ramp stepped the trim inside the acquire
+       window, and RAMP_VALID stayed high through the whole search, a 12%
+       density step in the histogram.
+     - serious
+     - RECAL and a falling RUN act at the next stop. RAMP_VALID rises one clock
+       after release, falls at the stop and stays low while CAL_DONE is low or
+       CAL_FAULT is high.
+     - Logic testbench cases with RECAL and RUN changing at several points of a
+       full ramp.
+   * - R6
+     - The dump node of the stop switch had no source. Taking 200 nA from the vg
+       divider pulled vg down by 27 mV.
+     - minor
+     - A follower of vg (2 uA) holds the dump node.
+     - stop_switch bench. The inl bench, whose full ramp follows a reset.
+   * - R7
+     - Returning tapsel from tap 23 to tap 9 puts about 0.7 pC into the ladder,
+       and a slow vg filter is still 5 mV high at the next crossing.
+     - minor
+     - Tapsel returns at the start of reset, and vg now comes from its own
+       divider (S3 below), so the ladder kick no longer reaches it.
+     - ladder bench (vg step on a tap return), settle and inl benches, which
+       start after a trial-like ramp.
+   * - R8
+     - A standard nfet_01v8 input pair is 150 mV below threshold at 0.45 V at
+       ss_cold.
+     - minor
+     - nfet_01v8_lvt input pair; the 1.15 V tap is passed by the PMOS of its
+       gate.
+     - comparator bench at ss_cold; top bench at ss_cold.
+   * - R9
+     - The trim range at ss_cold left 6.8% for the mirror chain, and small MIM
+       units widen the corner spread of Cf.
+     - minor
+     - 100 fixed sink units, capacitor units of about 25 um, a 5% mirror-chain
+       budget.
+     - Rows trim_reaches_slow and trim_reaches_fast with 10 mismatch samples.
+   * - R10
+     - A part out of range could end the search at code 0 or 63 with CAL_DONE
+       and no fault.
+     - minor
+     - A verify ramp at the held code, with CAL_FAULT unless N is 69 to 71.
+     - Logic testbench cases at both ends of the trim range.
+   * - R11
+     - The CPU estimate of 80 minutes left out the mismatch samples.
+     - minor
+     - Recounted at 125 CPU minutes, about 20 minutes on 8 cores.
+     - .ci/run prints the wall time of the signoff run.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. Each
+was checked with the shortest run that shows it, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A code stored at production test is loaded with TRIM_LOAD after the sink
+       current has fallen 4%. Bit 0 is searched alone, the search cannot reach
+       the right code, and with no verify ramp CAL_DONE rises without CAL_FAULT
+       on a ramp 3.2% slow. A blank store (code 0) gives about 65 us, also
+       without a fault.
+     - serious
+     - The verify ramp follows a loaded search too, and CAL_FAULT is set unless
+       its count is 69 to 71. RAMP_VALID stays low while CAL_FAULT is high.
+     - Logic testbench: loaded searches from a good code, from a code stored
+       before a 4% drop (count 72, flagged) and from a blank store (count 92,
+       flagged). The top bench runs trial, verify and full ramp.
+   * - S2
+     - The ADC's sampling capacitor reconnects to OUT at every acquisition. A
+       fixed 2 pF load hides the charge that a capacitor cleared between
+       samples takes from OUT, the dip that Cf carries to the summing node,
+       and the slow recovery of OUT within the acquisition.
+     - serious
+     - Not fixed. The inl_sampled bench switches 2 pF onto OUT through a kit
+       transmission gate for 250 ns every 830 ns and clears it to VSS between
+       acquisitions. It reads 17.6 mV of INL at tt and 46.4 mV at ss_cold
+       against 120 uV, because OUT has not settled when the acquisition ends
+       (see the note on the ramp error at the sampling instants). The start voltage
+       and acquisition time must be agreed with the ADC, and the output stage
+       (or a buffer on the ADC side) sized for them.
+     - inl_sampled bench and its row, which stands in signoff/pending.
+   * - S3
+     - With vg taken from tap 8 through the 1 us filter, returning cref from
+       1.15 V to tap 9 at the start of reset puts about 0.7 pC into the ladder,
+       lifts vg by 60 to 90 mV and leaves OUT 12 to 15 mV off 2 us later. A
+       run of the plan's ladder and filter in ideal elements gave 59 mV at the
+       peak and 15 mV 2 us after the return.
+     - serious
+     - vg comes from its own 12 x 100 kOhm divider on VREF and a 267 kOhm,
+       4.4 pF filter. The return to tap 9 now moves vg by about 70 uV.
+     - ladder bench (vg step on a tap return), settle bench and inl bench,
+       both of which start after a trial-like ramp whose reset returns tapsel.

@@ -1,0 +1,468 @@
+package require Tcl 8.6
+package require math::statistics
+
+namespace eval ::matramp::measure {
+    namespace export read_waveform inl_fit ripple_peak settle_time slope_duration trim_pick
+
+    # fewest raw samples that a window must hold
+    variable minimum_points 50
+
+    # fewest points of the grid that a line is fitted on
+    variable grid_points 5000
+
+    # decimal numbers only, because Tcl would also take hex, NaN and Inf
+    variable pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# checked numbers
+
+proc ::matramp::measure::number {text} {
+    variable pattern
+    if {![regexp $pattern $text] || [scan $text %g value] != 1 || !(abs($value) < 1e300)} {
+        return ""
+    }
+    return $value
+}
+
+proc ::matramp::measure::argument {text name where} {
+    set value [number $text]
+    if {$value eq ""} {
+        error "$where: $name '$text' is not a number"
+    }
+    return $value
+}
+
+proc ::matramp::measure::samples {wave where} {
+    set times {}
+    set values {}
+    set index 0
+    foreach sample $wave {
+        if {[catch {llength $sample} size] || $size != 2} {
+            error "$where: sample $index is '$sample', not a pair of time and value"
+        }
+        set time [number [lindex $sample 0]]
+        set value [number [lindex $sample 1]]
+        if {$time eq "" || $value eq ""} {
+            error "$where: sample $index '$sample' is not a pair of numbers"
+        }
+        if {$index && $time <= [lindex $times end]} {
+            error "$where: sample $index: time $time s does not increase (previous [lindex $times end] s)"
+        }
+        lappend times $time
+        lappend values $value
+        incr index
+    }
+    if {$index < 2} {
+        error "$where: $index samples, a waveform needs at least 2"
+    }
+    return [list $times $values]
+}
+
+# interpolation
+
+proc ::matramp::measure::crossing {time0 value0 time1 value1 level} {
+    expr {$time0 + ($level - $value0) / ($value1 - $value0) * ($time1 - $time0)}
+}
+
+# tcllib's interp-linear holds the end value outside its table and searches the
+# table on every call, so the record is walked once here and a time outside it
+# is an error
+proc ::matramp::measure::values_at {times values targets where} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {[lindex $targets 0] < $first || [lindex $targets end] > $last} {
+        error "$where: record covers $first s to $last s, not [lindex $targets 0] s to [lindex $targets end] s"
+    }
+
+    set result {}
+    set index 0
+    set limit [expr {[llength $times] - 2}]
+    foreach target $targets {
+        while {$index < $limit && [lindex $times $index+1] < $target} {
+            incr index
+        }
+        set time0 [lindex $times $index]
+        set time1 [lindex $times $index+1]
+        set value0 [lindex $values $index]
+        set value1 [lindex $values $index+1]
+        lappend result [expr {$value0 + ($value1 - $value0) * ($target - $time0) / ($time1 - $time0)}]
+    }
+    return $result
+}
+
+# ramp window
+
+proc ::matramp::measure::window_record {times values low high where} {
+    variable minimum_points
+
+    set low [argument $low low $where]
+    set high [argument $high high $where]
+    if {!($low < $high)} {
+        error "$where: window $low V to $high V is empty"
+    }
+    set count [llength $values]
+
+    # below the window first
+    set below -1
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $values $index] < $low} {
+            set below $index
+            break
+        }
+    }
+    if {$below < 0} {
+        error "$where: ramp never falls below $low V (it starts at [lindex $values 0] V), so it starts inside or above the window $low V to $high V"
+    }
+
+    # then the top of the window
+    set top -1
+    set peak [lindex $values $below]
+    for {set index $below} {$index < $count} {incr index} {
+        set value [lindex $values $index]
+        if {$value >= $high} {
+            set top $index
+            break
+        }
+        set peak [expr {max($peak, $value)}]
+    }
+    if {$top < 0} {
+        error "$where: ramp stops short of $high V (it peaks at $peak V), so it does not cover the window $low V to $high V"
+    }
+
+    # last sample below the window before the top
+    set bottom $below
+    for {set index [expr {$top - 1}]} {$index > $below} {incr index -1} {
+        if {[lindex $values $index] < $low} {
+            set bottom $index
+            break
+        }
+    }
+
+    set points [expr {$top - $bottom - 1}]
+    set start [crossing [lindex $times $bottom] [lindex $values $bottom] \
+        [lindex $times $bottom+1] [lindex $values $bottom+1] $low]
+    set stop [crossing [lindex $times $top-1] [lindex $values $top-1] \
+        [lindex $times $top] [lindex $values $top] $high]
+    if {$points < $minimum_points} {
+        error "$where: only $points samples lie between $low V and $high V (from $start s to $stop s), at least $minimum_points are needed"
+    }
+
+    # window edges join the raw samples only where rounding keeps time increasing
+    set window_times [lrange $times $bottom+1 $top-1]
+    set window_values [lrange $values $bottom+1 $top-1]
+    if {$start < [lindex $window_times 0]} {
+        set window_times [linsert $window_times 0 $start]
+        set window_values [linsert $window_values 0 $low]
+    }
+    if {$stop > [lindex $window_times end]} {
+        lappend window_times $stop
+        lappend window_values $high
+    }
+    dict create start $start stop $stop points $points times $window_times values $window_values
+}
+
+# The line is fitted to the record resampled on a uniform time grid rather than
+# to the raw samples. ngspice crowds its steps around clock edges and
+# breakpoints, and a fit over raw samples would give those instants most of the
+# weight. On the grid every part of the ramp counts by its duration, as it does
+# in an ADC histogram. Residuals are still taken at every raw sample.
+proc ::matramp::measure::line_fit {times values where} {
+    variable grid_points
+
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set count [expr {max($grid_points, [llength $times])}]
+    set step [expr {($last - $first) / ($count - 1)}]
+    set grid {}
+    for {set index 0} {$index < $count - 1} {incr index} {
+        lappend grid [expr {$first + $index * $step}]
+    }
+    lappend grid $last
+    set levels [values_at $times $values $grid $where]
+
+    # linear-model works from raw sums, which lose digits to a large time
+    # offset, so time is counted from the middle of the window
+    set middle [expr {0.5 * ($first + $last)}]
+    set offsets {}
+    foreach time $grid {
+        lappend offsets [expr {$time - $middle}]
+    }
+    lassign [::math::statistics::linear-model $offsets $levels] mean slope
+    return [list $slope $mean $middle]
+}
+
+# measurements
+
+proc ::matramp::measure::read_waveform {path {column 0}} {
+    variable pattern
+    set where "read_waveform: $path"
+
+    if {![file exists $path]} {
+        error "$where: no such file"
+    }
+    if {[catch {open $path r} channel]} {
+        error "$where: cannot be opened ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+
+    # rows, after an optional header
+    set names {}
+    set width 0
+    set rows {}
+    set row_count 0
+    set line 0
+    foreach record [split $text \n] {
+        incr line
+        set fields [regexp -all -inline {\S+} $record]
+        if {![llength $fields]} {
+            continue
+        }
+        if {!$width} {
+            set width [llength $fields]
+            if {![llength [lsearch -all -regexp $fields $pattern]]} {
+                set names $fields
+                continue
+            }
+        }
+        if {[llength $fields] != $width} {
+            error "$where: line $line has [llength $fields] fields where $width were expected"
+        }
+        set numbers {}
+        foreach field $fields {
+            set value [number $field]
+            if {$value eq ""} {
+                error "$where: line $line: '$field' is not a number"
+            }
+            lappend numbers $value
+        }
+        lappend rows $line $numbers
+        incr row_count
+    }
+    if {!$row_count} {
+        if {[llength $names]} {
+            error "$where: header '$names' but no data"
+        }
+        error "$where: file is empty"
+    }
+    if {$row_count < 2} {
+        error "$where: only one time point"
+    }
+
+    # column layout
+    set scales {}
+    for {set index 0} {$index < $width} {incr index 2} {
+        lappend scales $index
+    }
+    set vectors {}
+    if {[llength $names]} {
+        set found [lsearch -all -exact $names time]
+        if {$width % 2 == 0 && $found eq $scales} {
+            set vectors [lmap {scale name} $names {set name}]
+        } elseif {$found eq {0}} {
+            set scales {0}
+            set vectors [lrange $names 1 end]
+        } else {
+            error "$where: header '$names' is not that of a transient written by wrdata"
+        }
+    } elseif {$width % 2} {
+        error "$where: $width columns are not pairs of time and value (a file written with wr_singlescale needs wr_vecnames too)"
+    }
+    set count [expr {[llength $scales] == 1 ? $width - 1 : $width / 2}]
+
+    # chosen vector
+    if {[regexp {^[0-9]+$} $column]} {
+        scan $column %d index
+        if {$index >= $count} {
+            error "$where: vector $column asked for, but the file holds $count (counted from 0)"
+        }
+    } elseif {![llength $vectors]} {
+        error "$where: vector '$column' asked for by name, but the file has no header (write it with wr_vecnames set)"
+    } else {
+        set index [lsearch -exact $vectors $column]
+        if {$index < 0} {
+            error "$where: no vector '$column', the file holds: $vectors"
+        }
+    }
+    if {[llength $scales] == 1} {
+        set time_column 0
+        set value_column [expr {$index + 1}]
+    } else {
+        set time_column [expr {2 * $index}]
+        set value_column [expr {2 * $index + 1}]
+    }
+
+    # time axis
+    set wave {}
+    set previous ""
+    foreach {line numbers} $rows {
+        set time [lindex $numbers $time_column]
+        foreach scale $scales {
+            if {[lindex $numbers $scale] != $time} {
+                error "$where: line $line: time columns differ ($time s in field [expr {$time_column + 1}], [lindex $numbers $scale] s in field [expr {$scale + 1}]), so the columns are not pairs of time and value"
+            }
+        }
+        if {$previous ne "" && $time <= $previous} {
+            error "$where: line $line: time $time s does not increase (previous $previous s)"
+        }
+        lappend wave [list $time [lindex $numbers $value_column]]
+        set previous $time
+    }
+    return $wave
+}
+
+proc ::matramp::measure::inl_fit {wave low high} {
+    lassign [samples $wave "inl_fit: wave"] times values
+    set window [window_record $times $values $low $high inl_fit]
+    set times [dict get $window times]
+    set values [dict get $window values]
+    lassign [line_fit $times $values inl_fit] slope mean middle
+
+    # worst residual, first one on a tie
+    set worst 0.0
+    set worst_time [lindex $times 0]
+    foreach time $times value $values {
+        set residual [expr {$value - $mean - $slope * ($time - $middle)}]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+            set worst_time $time
+        }
+    }
+
+    dict create \
+        inl_uv [expr {abs($worst) * 1e6}] \
+        worst_uv [expr {$worst * 1e6}] \
+        worst_time $worst_time \
+        slope $slope \
+        intercept [expr {$mean - $slope * $middle}] \
+        points [dict get $window points] \
+        start [dict get $window start] \
+        stop [dict get $window stop]
+}
+
+proc ::matramp::measure::slope_duration {wave low high} {
+    lassign [samples $wave "slope_duration: wave"] times values
+    set window [window_record $times $values $low $high slope_duration]
+    set slope [lindex [line_fit [dict get $window times] [dict get $window values] slope_duration] 0]
+    if {!($slope > 0)} {
+        error "slope_duration: fitted slope $slope V/s between $low V and $high V is not positive"
+    }
+    expr {1.0 / $slope * 1e6}
+}
+
+proc ::matramp::measure::ripple_peak {wave reference low high} {
+    lassign [samples $wave "ripple_peak: wave"] wave_times wave_values
+    lassign [samples $reference "ripple_peak: reference"] times values
+    set window [window_record $times $values $low $high "ripple_peak: reference"]
+    set times [dict get $window times]
+    set values [dict get $window values]
+
+    set start [dict get $window start]
+    set stop [dict get $window stop]
+    if {[lindex $wave_times 0] > $start || [lindex $wave_times end] < $stop} {
+        error "ripple_peak: wave covers [lindex $wave_times 0] s to [lindex $wave_times end] s, which does not hold the window $start s to $stop s in which the reference lies between $low V and $high V"
+    }
+    set moved [values_at $wave_times $wave_values $times "ripple_peak: wave"]
+
+    # largest difference, first one on a tie
+    set peak 0.0
+    set peak_time $start
+    foreach time $times value $values other $moved {
+        set difference [expr {abs($other - $value)}]
+        if {$difference > $peak} {
+            set peak $difference
+            set peak_time $time
+        }
+    }
+    dict create ripple_mv [expr {$peak * 1e3}] time $peak_time points [dict get $window points]
+}
+
+proc ::matramp::measure::settle_time {wave start tolerance} {
+    lassign [samples $wave "settle_time: wave"] times values
+    set start [argument $start start settle_time]
+    set tolerance [argument $tolerance tolerance settle_time]
+    if {!($tolerance > 0)} {
+        error "settle_time: tolerance $tolerance V is not positive"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $start >= $last} {
+        error "settle_time: start $start s lies outside the record ($first s to $last s)"
+    }
+    set final [lindex $values end]
+
+    # record from start on
+    set after [lsearch -bisect -real $times $start]
+    set span_times [list $start {*}[lrange $times $after+1 end]]
+    set span_values [list [values_at $times $values [list $start] settle_time] {*}[lrange $values $after+1 end]]
+
+    # last sample outside the band
+    set outside -1
+    for {set index [expr {[llength $span_values] - 1}]} {$index >= 0} {incr index -1} {
+        if {abs([lindex $span_values $index] - $final) > $tolerance} {
+            set outside $index
+            break
+        }
+    }
+
+    # time of the last entry into the band
+    if {$outside < 0} {
+        set settled $start
+    } else {
+        set value [lindex $span_values $outside]
+        set edge [expr {$value > $final ? $final + $tolerance : $final - $tolerance}]
+        set settled [crossing [lindex $span_times $outside] $value \
+            [lindex $span_times $outside+1] [lindex $span_values $outside+1] $edge]
+    }
+    if {$last - $settled < 0.1 * ($last - $start)} {
+        error "settle_time: record too short to show a final value: the wave enters the band of $tolerance V around $final V for the last time at $settled s, inside the last 10% of the record from $start s to $last s"
+    }
+    expr {$settled - $start}
+}
+
+proc ::matramp::measure::trim_pick {currents capacitance {target 20000.0} {loaded 0}} {
+    if {[catch {llength $currents} count]} {
+        error "trim_pick: currents '$currents' are not a list"
+    }
+    if {$count != 64} {
+        error "trim_pick: $count currents given, one for each of the 64 codes is needed"
+    }
+    set code 0
+    foreach current $currents {
+        set value [number $current]
+        if {$value eq "" || !($value > 0)} {
+            error "trim_pick: current '$current' of code $code is not a positive number of amperes"
+        }
+        incr code
+    }
+    set value [number $capacitance]
+    if {$value eq "" || !($value > 0)} {
+        error "trim_pick: capacitance '$capacitance' is not a positive number of farads"
+    }
+    set capacitance $value
+    set value [number $target]
+    if {$value eq "" || !($value > 0)} {
+        error "trim_pick: target slope '$target' is not a positive number of V/s"
+    }
+    set target $value
+    if {![string is boolean -strict $loaded]} {
+        error "trim_pick: loaded '$loaded' is not a boolean"
+    }
+
+    # a bit stays set when its trial ramp is no faster than the target, which
+    # is a count of at least 70 clocks between the taps
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[lindex $currents $trial] / $capacitance <= $target} {
+            set code $trial
+        }
+    }
+
+    if {$loaded} {
+        set code [expr {$code & ~1}]
+    }
+    return $code
+}
+
+package provide matramp::measure 1.0

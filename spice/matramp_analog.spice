@@ -1,0 +1,14 @@
+.subckt matramp_analog OUT VREF IBIAS CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST STOP TAPSEL CMPEN CMP VDD VSS
+xbias IBIAS nbias ncas pbias VDD VSS matramp_bias
+xintegrator OUT vg nbias ncas pbias TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST STOP VDD VSS matramp_integrator
+xladder VREF TAPSEL cref vg VDD VSS matramp_ladder
+xcomparator OUT cref CLK CMPEN CMP VDD VSS matramp_comparator
+
+* estimated wire loads: bias lines run across the block
+cw_nbias nbias VSS 60f
+cw_ncas ncas VSS 40f
+cw_pbias pbias VSS 60f
+cw_vg vg VSS 40f
+cw_cref cref VSS 20f
+cw_out OUT VSS 30f
+.ends matramp_analog

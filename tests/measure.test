@@ -1,0 +1,421 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+lappend auto_path [file join $root measure]
+package require matramp::measure
+namespace import ::matramp::measure::*
+
+set scratch [file join $root build measure-test]
+file delete -force $scratch
+file mkdir $scratch
+
+# matching numbers
+# each expected item is a {value tolerance} pair, or one word compared exactly
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {[llength $want] == 1} {
+            if {$want ne $got} {
+                return 0
+            }
+            continue
+        }
+        lassign $want value tolerance
+        if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# signals
+
+set pi [expr {acos(-1)}]
+
+proc span {first last step} {
+    set count [expr {int(round(($last - $first) / $step))}]
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$first + $index * $step}]
+    }
+    return $times
+}
+
+proc sampled {times function} {
+    set lambda [list t $function]
+    lmap time $times {list $time [apply $lambda $time]}
+}
+
+proc piecewise {t corners} {
+    foreach {time0 value0} [lrange $corners 0 end-2] {time1 value1} [lrange $corners 2 end] {
+        if {$t <= $time1} {
+            return [expr {$value0 + ($value1 - $value0) * ($t - $time0) / ($time1 - $time0)}]
+        }
+    }
+    return [lindex $corners end]
+}
+
+proc pairs {wave} {
+    return [list [llength $wave] [lindex $wave 0] [lindex $wave end]]
+}
+
+proc keys {result args} {
+    lmap key $args {dict get $result $key}
+}
+
+# A ramp of 20 mV/us that crosses 0.45 V at 2.5 us and 1.35 V at 47.5 us, with a
+# bow a (x^2 - 1) + c (x^3 - x) over x = -1 .. 1 across that window. Against the
+# best line of uniform weight in time, the residual is 2a/3 + 2c/5 at the top and
+# 2a/3 - 2c/5 at the bottom, and smaller inside.
+proc bowed {t a c} {
+    set x [expr {(2.0 * $t - 50e-6) / 45e-6}]
+    expr {0.45 + 0.45 * ($x + 1) + $a * ($x * $x - 1) + $c * ($x * $x * $x - $x)}
+}
+
+# steps of 2 ns over the first 5 us of the window and 100 ns elsewhere, so a fit
+# that weights raw samples equally misses the answer by far more than 1%
+set bow_times [concat [span 0.03e-6 2.43e-6 100e-9] [span 2.431e-6 7.499e-6 2e-9] \
+    [span 7.53e-6 49.93e-6 100e-9]]
+set bow_points [llength [lmap time $bow_times {
+    if {$time <= 2.5e-6 || $time >= 47.5e-6} continue
+    set time
+}]]
+
+proc rippled {t early late offset} {
+    set amplitude [expr {$t < 25e-6 ? $early : $late}]
+    set value [expr {0.40 + 2e4 * $t + $offset + $amplitude * sin(2 * $::pi * 1e6 * $t)}]
+
+    # glitches outside the window
+    if {abs($t - 1e-6) < 0.1e-6 || abs($t - 51.5e-6) < 0.1e-6} {
+        set value [expr {$value + 5e-3}]
+    }
+    return $value
+}
+
+# exponential approach from `from` to `to` after `begin`, plus trapezoid bumps
+# of 100 ns with 10 ns edges, given as start and height
+proc settling {t begin from to tau {bumps {}}} {
+    if {$t < $begin} {
+        return $from
+    }
+    set value [expr {$to + ($from - $to) * exp(-($t - $begin) / $tau)}]
+    foreach {start height} $bumps {
+        set value [expr {$value + [piecewise $t [list \
+            0.0 0.0 $start 0.0 [expr {$start + 10e-9}] $height \
+            [expr {$start + 100e-9}] $height [expr {$start + 110e-9}] 0.0]]}]
+    }
+    return $value
+}
+
+set settle_times [span 0 6e-6 2e-9]
+
+# time to enter a band of 2 mV around the final value of a 1 V step, tau 150 ns
+set settle_expected [expr {-150e-9 * log(exp(-5e-6 / 150e-9) + 2e-3)}]
+
+proc unit_currents {{function {expr {1.52e-9 * (100 + $code)}}}} {
+    set lambda [list code $function]
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend currents [apply $lambda $code]
+    }
+    return $currents
+}
+
+# read_waveform
+
+test read-1.0 {ngspice writes every wrdata layout of the RC deck} -body {
+    set here [pwd]
+    cd $scratch
+    set status [catch {exec ngspice -b [file join $cases wrdata_rc.sp] >& wrdata_rc.log} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed on wrdata_rc.sp: $message"
+    }
+    lmap name {one two names single single_bare} {
+        file exists [file join $scratch rc_$name.txt]
+    }
+} -result {1 1 1 1 1}
+
+test read-1.1 {one vector matches the RC step response} -body {
+    set wave [read_waveform [file join $scratch rc_one.txt]]
+    set worst 0.0
+    foreach sample $wave {
+        lassign $sample time value
+        set exact [expr {$time < 0.5e-9 ? 0.0 : 1.0 - exp(-($time - 0.5e-9) / 1e-6)}]
+        set worst [expr {max($worst, abs($value - $exact))}]
+    }
+    list [llength $wave] {*}[lindex $wave 0] [lindex $wave end 0] $worst
+} -match near -result {516 {0 1e-15} {0 1e-15} {5e-6 1e-15} {0 2e-3}}
+
+test read-1.2 {second pair of two vectors} -body {
+    expr {[read_waveform [file join $scratch rc_two.txt] 1] eq [read_waveform [file join $scratch rc_one.txt]]}
+} -result 1
+
+test read-1.3 {first pair of two vectors is the source} -body {
+    pairs [read_waveform [file join $scratch rc_two.txt]]
+} -result {516 {0.0 0.0} {5e-6 1.0}}
+
+test read-1.4 {vector chosen by name under a wr_vecnames header} -body {
+    list [expr {[read_waveform [file join $scratch rc_names.txt] v(b)] eq [read_waveform [file join $scratch rc_one.txt]]}] \
+        [expr {[read_waveform [file join $scratch rc_names.txt] v(a)] eq [read_waveform [file join $scratch rc_two.txt] 0]}]
+} -result {1 1}
+
+test read-1.5 {single time column under a header} -body {
+    list [expr {[read_waveform [file join $scratch rc_single.txt] v(b)] eq [read_waveform [file join $scratch rc_one.txt]]}] \
+        [expr {[read_waveform [file join $scratch rc_single.txt] 0] eq [read_waveform [file join $scratch rc_two.txt] 0]}]
+} -result {1 1}
+
+test read-1.6 {settling of the RC step on ngspice output} -body {
+    settle_time [read_waveform [file join $scratch rc_one.txt]] 0 10e-3
+} -match near -result [list [list [expr {0.5e-9 - 1e-6 * log(exp(-5 + 0.5e-3) + 0.01)}] 5e-9]]
+
+test read-2.1 {missing file} -body {
+    read_waveform [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result "read_waveform: */no_such_wave.txt: no such file"
+
+test read-2.2 {empty file} -body {
+    read_waveform [file join $cases empty.txt]
+} -returnCodes error -match glob -result "read_waveform: */empty.txt: file is empty"
+
+test read-2.3 {garbled number} -body {
+    read_waveform [file join $cases garbled.txt]
+} -returnCodes error -match glob -result "read_waveform: */garbled.txt: line 4: '8.99984O00e-07' is not a number"
+
+test read-2.4 {row with a field missing} -body {
+    read_waveform [file join $cases short_row.txt] 1
+} -returnCodes error -match glob -result "read_waveform: */short_row.txt: line 3 has 3 fields where 4 were expected"
+
+test read-2.5 {time running backwards} -body {
+    read_waveform [file join $cases backwards.txt]
+} -returnCodes error -match glob -result "read_waveform: */backwards.txt: line 5: time 4e-11 s does not increase (previous 8e-11 s)"
+
+test read-2.6 {nan in place of a value} -body {
+    read_waveform [file join $cases nan.txt]
+} -returnCodes error -match glob -result "read_waveform: */nan.txt: line 5: 'nan' is not a number"
+
+test read-2.7 {header without data} -body {
+    read_waveform [file join $cases header_only.txt]
+} -returnCodes error -match glob -result "read_waveform: */header_only.txt: header 'time v(a) time v(b)' but no data"
+
+test read-2.8 {a single time point} -body {
+    read_waveform [file join $cases one_point.txt]
+} -returnCodes error -match glob -result "read_waveform: */one_point.txt: only one time point"
+
+test read-2.9 {single time column without a header} -body {
+    read_waveform [file join $scratch rc_single_bare.txt]
+} -returnCodes error -match glob -result "read_waveform: */rc_single_bare.txt: line 2: time columns differ (1e-11 s in field 1, 9.9999e-8 s in field 3), so the columns are not pairs of time and value"
+
+test read-2.10 {vector beyond the file} -body {
+    read_waveform [file join $scratch rc_two.txt] 2
+} -returnCodes error -match glob -result "read_waveform: */rc_two.txt: vector 2 asked for, but the file holds 2 (counted from 0)"
+
+test read-2.11 {name without a header} -body {
+    read_waveform [file join $scratch rc_two.txt] v(b)
+} -returnCodes error -match glob -result "read_waveform: */rc_two.txt: vector 'v(b)' asked for by name, but the file has no header*"
+
+test read-2.12 {unknown name} -body {
+    read_waveform [file join $scratch rc_names.txt] v(out)
+} -returnCodes error -match glob -result "read_waveform: */rc_names.txt: no vector 'v(out)', the file holds: v(a) v(b)"
+
+test interpolate-1.1 {interpolation outside the record} -body {
+    ::matramp::measure::values_at {0.0 1e-6 2e-6} {0.4 0.5 0.6} {1.5e-6 2.5e-6} test
+} -returnCodes error -result "test: record covers 0.0 s to 2e-6 s, not 1.5e-6 s to 2.5e-6 s"
+
+# inl_fit
+
+test inl-1.1 {bow with its largest residual positive, at the top} -body {
+    keys [inl_fit [sampled $bow_times {bowed $t 150e-6 40e-6}] 0.45 1.35] \
+        inl_uv worst_uv worst_time start stop points
+} -match near -result [list {116 1.16} {116 1.16} {47.5e-6 1e-12} {2.5e-6 1e-12} {47.5e-6 1e-12} $bow_points]
+
+test inl-1.2 {bow with its largest residual negative, at the bottom} -body {
+    keys [inl_fit [sampled $bow_times {bowed $t -150e-6 40e-6}] 0.45 1.35] \
+        inl_uv worst_uv worst_time
+} -match near -result {{116 1.16} {-116 1.16} {2.5e-6 1e-12}}
+
+test inl-1.3 {slope and intercept of the best line} -body {
+    keys [inl_fit [sampled $bow_times {bowed $t 150e-6 40e-6}] 0.45 1.35] slope intercept
+} -match near -result [list [list [expr {2e4 - 4 * 40e-6 / (5 * 45e-6)}] 0.01] [list [expr {0.40 - 150e-6 * 2 / 3 + 40e-6 * 4 / 9}] 1e-7]]
+
+test inl-1.4 {ramp after a reset from the top} -body {
+    set wave [sampled [span 0 55e-6 50e-9] {
+        piecewise $t {0 1.46 1e-6 1.46 1.2e-6 0.40 2e-6 0.40 55e-6 1.46}
+    }]
+    keys [inl_fit $wave 0.45 1.35] inl_uv slope start stop
+} -match near -result {{0 1e-3} {2e4 1e-3} {4.5e-6 1e-12} {49.5e-6 1e-12}}
+
+test inl-2.1 {ramp that stops short of the window} -body {
+    inl_fit [sampled [span 0 50e-6 50e-9] {piecewise $t {0 0.40 45e-6 1.30 50e-6 1.30}}] 0.45 1.35
+} -returnCodes error -match glob -result "inl_fit: ramp stops short of 1.35 V (it peaks at 1.3 V), so it does not cover the window 0.45 V to 1.35 V"
+
+test inl-2.2 {ramp that starts inside the window} -body {
+    inl_fit [sampled [span 0 50e-6 50e-9] {piecewise $t {0 0.60 40e-6 1.40 50e-6 1.40}}] 0.45 1.35
+} -returnCodes error -result "inl_fit: ramp never falls below 0.45 V (it starts at 0.6 V), so it starts inside or above the window 0.45 V to 1.35 V"
+
+test inl-2.3 {too few samples in the window} -body {
+    inl_fit [sampled [span 0 50e-6 2.5e-6] {piecewise $t {0 0.40 50e-6 1.40}}] 0.45 1.35
+} -returnCodes error -match glob -result "inl_fit: only 1? samples lie between 0.45 V and 1.35 V (from * s to * s), at least 50 are needed"
+
+test inl-2.4 {time that does not increase} -body {
+    inl_fit {{0 0.4} {1e-6 0.5} {1e-6 0.6}} 0.45 1.35
+} -returnCodes error -result "inl_fit: wave: sample 2: time 1e-6 s does not increase (previous 1e-6 s)"
+
+# slope_duration
+
+test slope-1.1 {segment of 20 mV/us below a faster top} -body {
+    slope_duration [sampled [span 0 44e-6 50e-9] {piecewise $t {0 0.40 20e-6 0.80 44e-6 1.40}}] 0.45 0.75
+} -match near -result {{50 1e-6}}
+
+test slope-1.2 {ramp of 22 mV/us} -body {
+    slope_duration [sampled [span 0 50e-6 50e-9] {piecewise $t {0 0.40 50e-6 1.50}}] 0.45 0.75
+} -match near -result [list [list [expr {1e6 / 22e3}] 1e-6]]
+
+test slope-2.1 {ramp that stops short of the segment} -body {
+    slope_duration [sampled [span 0 30e-6 50e-9] {piecewise $t {0 0.40 15e-6 0.70 30e-6 0.70}}] 0.45 0.75
+} -returnCodes error -match glob -result "slope_duration: ramp stops short of 0.75 V *"
+
+test slope-2.2 {ramp that starts inside the segment} -body {
+    slope_duration [sampled [span 0 30e-6 50e-9] {piecewise $t {0 0.50 30e-6 1.10}}] 0.45 0.75
+} -returnCodes error -match glob -result "slope_duration: ramp never falls below 0.45 V *"
+
+# ripple_peak
+
+set ripple_reference [sampled [span 0 53e-6 10e-9] {expr {0.40 + 2e4 * $t}}]
+set ripple_times [span 3e-9 52.996e-6 7e-9]
+
+test ripple-1.1 {larger ripple early} -body {
+    keys [ripple_peak [sampled $ripple_times {rippled $t 1e-3 0.5e-3 0}] $ripple_reference 0.45 1.40] \
+        ripple_mv time
+} -match near -result {{1.0 0.01} {13.75e-6 11.25e-6}}
+
+test ripple-1.2 {larger ripple late} -body {
+    keys [ripple_peak [sampled $ripple_times {rippled $t 0.5e-3 1e-3 0}] $ripple_reference 0.45 1.40] \
+        ripple_mv time
+} -match near -result {{1.0 0.01} {37.5e-6 12.5e-6}}
+
+test ripple-1.3 {negative offset counts by its size} -body {
+    keys [ripple_peak [sampled $ripple_times {rippled $t 0.5e-3 0.5e-3 -1e-3}] $ripple_reference 0.45 1.40] \
+        ripple_mv
+} -match near -result {{1.5 0.015}}
+
+test ripple-2.1 {wave that ends inside the window} -body {
+    ripple_peak [sampled [span 0 30e-6 7e-9] {rippled $t 1e-3 1e-3 0}] $ripple_reference 0.45 1.40
+} -returnCodes error -match glob -result "ripple_peak: wave covers 0.0 s to 3.*e-5 s, which does not hold the window * s to * s in which the reference lies between 0.45 V and 1.40 V"
+
+test ripple-2.2 {reference that stops short of the window} -body {
+    ripple_peak [sampled $ripple_times {rippled $t 1e-3 1e-3 0}] \
+        [sampled [span 0 53e-6 10e-9] {piecewise $t {0 0.40 45e-6 1.30 53e-6 1.30}}] 0.45 1.40
+} -returnCodes error -match glob -result "ripple_peak: reference: ramp stops short of 1.4 V *"
+
+# settle_time
+
+test settle-1.1 {falling approach} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9}] 1e-6 2e-3
+} -match near -result [list [list $settle_expected 2e-9]]
+
+test settle-1.2 {rising approach} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 0.40 1.40 150e-9}] 1e-6 2e-3
+} -match near -result [list [list $settle_expected 2e-9]]
+
+test settle-1.3 {start before the step} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9}] 0.5e-6 2e-3
+} -match near -result [list [list [expr {$settle_expected + 0.5e-6}] 2e-9]]
+
+test settle-1.4 {late excursion above the band} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9 {2e-6 -8e-3 3e-6 5e-3}}] 1e-6 2e-3
+} -match near -result {{2.106e-6 1e-9}}
+
+test settle-1.5 {late excursion below the band} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9 {2e-6 8e-3 3e-6 -5e-3}}] 1e-6 2e-3
+} -match near -result {{2.106e-6 1e-9}}
+
+test settle-1.6 {wave inside the band from the start} -body {
+    settle_time [sampled $settle_times {expr {0.9 + 1e-4 * sin(1e7 * $t)}}] 1e-6 2e-3
+} -result 0.0
+
+test settle-2.1 {record too short to show a final value} -body {
+    settle_time [sampled [span 0 1.8e-6 2e-9] {settling $t 1e-6 1.40 0.40 150e-9}] 1e-6 2e-3
+} -returnCodes error -match glob -result "settle_time: record too short to show a final value: *inside the last 10% of the record from 1e-6 s to 1.8*e-6 s"
+
+test settle-2.2 {start after the record} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9}] 7e-6 2e-3
+} -returnCodes error -match glob -result "settle_time: start 7e-6 s lies outside the record (0.0 s to 6*e-6 s)"
+
+test settle-2.3 {start before the record} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9}] -1e-6 2e-3
+} -returnCodes error -match glob -result "settle_time: start -1e-6 s lies outside the record (0.0 s to 6*e-6 s)"
+
+test settle-2.4 {tolerance of zero} -body {
+    settle_time [sampled $settle_times {settling $t 1e-6 1.40 0.40 150e-9}] 1e-6 0
+} -returnCodes error -result "settle_time: tolerance 0.0 V is not positive"
+
+# trim_pick
+
+# Iu (100 + code) with Iu = 1.52 nA meets 20 mV/us at 10 pF for 131.58 units, so
+# code 31 (131 units) is held and 32 (132 units) is too fast
+test trim-1.1 {nominal table at 10 pF} -body {
+    list [trim_pick [unit_currents] 10e-12] [trim_pick [unit_currents] 10e-12 20000 1]
+} -result {31 30}
+
+test trim-1.2 {high and low capacitance} -body {
+    list [trim_pick [unit_currents] 11.3e-12] [trim_pick [unit_currents] 8.8e-12] \
+        [trim_pick [unit_currents] 8.8e-12 20000 1]
+} -result {48 15 14}
+
+test trim-1.3 {capacitance half and twice} -body {
+    list [trim_pick [unit_currents] 5e-12] [trim_pick [unit_currents] 20e-12]
+} -result {0 63}
+
+test trim-1.4 {other target slope} -body {
+    trim_pick [unit_currents] 10e-12 22000
+} -result 44
+
+# bit 5 three units short puts code 32 (129 units) below code 31 (131 units), so
+# the search keeps bit 5 and then finds 34 (131 units) before 35 (132 units)
+test trim-1.5 {non-monotonic step at bit 5} -body {
+    trim_pick [unit_currents {expr {1.52e-9 * (100 + $code - 3 * ($code >> 5))}}] 10e-12
+} -result 34
+
+# code 40 alone is slow enough, but the search has left bit 5 clear by then
+test trim-1.6 {slow outlier above the held code} -body {
+    set currents [unit_currents]
+    lset currents 40 [expr {1.52e-9 * 120}]
+    trim_pick $currents 10e-12
+} -result 31
+
+# a power-of-two capacitance makes the slope of code 32 exactly the target
+test trim-1.7 {slope equal to the target keeps the bit} -body {
+    set capacitance [expr {2.0 ** -36}]
+    set currents [unit_currents {expr {20000 * (2.0 ** -36) * (100 + $code) / 132.0}}]
+    lset currents 32 [expr {20000 * $capacitance}]
+    trim_pick $currents $capacitance
+} -result 32
+
+test trim-2.1 {63 currents} -body {
+    trim_pick [lrange [unit_currents] 0 62] 10e-12
+} -returnCodes error -result "trim_pick: 63 currents given, one for each of the 64 codes is needed"
+
+test trim-2.2 {negative current} -body {
+    trim_pick [lreplace [unit_currents] 7 7 -1e-7] 10e-12
+} -returnCodes error -result "trim_pick: current '-1e-7' of code 7 is not a positive number of amperes"
+
+test trim-2.3 {current that is not a number} -body {
+    trim_pick [lreplace [unit_currents] 9 9 abc] 10e-12
+} -returnCodes error -result "trim_pick: current 'abc' of code 9 is not a positive number of amperes"
+
+test trim-2.4 {capacitance of zero} -body {
+    trim_pick [unit_currents] 0
+} -returnCodes error -result "trim_pick: capacitance '0' is not a positive number of farads"
+
+test trim-2.5 {loaded flag that is not a boolean} -body {
+    trim_pick [unit_currents] 10e-12 20000 maybe
+} -returnCodes error -result "trim_pick: loaded 'maybe' is not a boolean"
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
