@@ -12,8 +12,9 @@ rt5 vdd trim5 1k
 
 * sum is held at the virtual ground by the bench, vg comes through the filter's resistance
 vsum sum 0 0.4
-* a 10 mV step on vg at 10 us, while stopped, shows the follower's loop
-vvg vgsrc 0 pwl(0 0.4 10u 0.4 10.002u 0.41)
+* a 10 mV pulse on vg from 10 us, while stopped, shows the follower's loop
+* vg is back at the level of sum before the restart at 15 us
+vvg vgsrc 0 pwl(0 0.4 10u 0.4 10.002u 0.41 12.5u 0.41 12.502u 0.4)
 rvg vgsrc vg 300k
 xstop sink sum vg stop pbias vdds 0 matramp_stop_switch
 vstop stopsrc 0 pwl(0 0 5u 0 5.002u {vdd} 15u {vdd} 15.002u 0)
@@ -27,7 +28,8 @@ meas tran isink_stop avg i(vsum) from=13u to=14.9u
 meas tran vdump find v(xstop.dump) at=14.9u
 meas tran vgfinal find v(vg) at=14.9u
 meas tran dumpbefore find v(xstop.dump) at=9.9u
-meas tran dumppeak max v(xstop.dump) from=10u to=14.9u
+meas tran dumppeak max v(xstop.dump) from=10u to=12.4u
+meas tran dumpstep find v(xstop.dump) at=12.4u
 meas tran vsinknode find v(sink) at=14.9u
 meas tran iddf avg i(vdds) from=13u to=14.9u
 meas tran qrestart integ i(vsum) from=15u to=17u
@@ -35,7 +37,7 @@ meas tran isink_after avg i(vsum) from=20u to=24.9u
 let sink_na = isink_run*1e9
 let stopped_na = isink_stop*1e9
 let dump_mv = (vdump - vgfinal)*1e3
-let overshoot_pct = (dumppeak - vdump)/(vdump - dumpbefore)*100
+let overshoot_pct = (dumppeak - dumpstep)/(dumpstep - dumpbefore)*100
 let follower_ua = -iddf*1e6
 let step_uv = (qrestart - isink_after*2u)/10p*1e6
 echo "sink_run_na = $&sink_na"

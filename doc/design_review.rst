@@ -73,7 +73,9 @@ run is not built yet says so.
        divider pulled vg down by 27 mV.
      - minor
      - A follower of vg (2 uA) holds the dump node.
-     - stop_switch bench. The inl bench, whose full ramp follows a reset.
+     - stop_switch bench. The inl bench, whose full ramp follows a reset. The
+       follower's offset misses the plan's restart-step budget, which stands in
+       signoff/pending.
    * - R7
      - Returning tapsel from tap 23 to tap 9 puts about 0.7 pC into the ladder,
        and a slow vg filter is still 5 mV high at the next crossing.

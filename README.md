@@ -33,7 +33,9 @@ only, so their ss_cold and ff_hot figures come from
 figure is the worst of its ten samples. Rows that are not met, and every part of
 the specification that is not built yet (the real-number model with its
 duration, histogram and agreement rows, the logic's signoff benches and its
-flow, and the layout), are listed in signoff/pending.
+flow, the layout and the planted faults that go with them), are listed in
+signoff/pending with their reasons. So are the follower's stability, which no
+row holds yet, and the block budgets that the stop switch misses.
 
 | row | limit | tt | ss_cold | ff_hot | bench | met |
 |---|---|---|---|---|---|---|
