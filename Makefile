@@ -4,13 +4,13 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # leaf cells, netlisted from their schematics
-CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap \
+CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap matramp_sum_cap matramp_output \
          matramp_reset_switch matramp_stop_switch matramp_ladder matramp_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic test test-measure test-logic signoff clean
+.PHONY: all netlists logic layout figures test test-measure test-logic signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# drawn cells, one Magic script each; Magic exits 0 after a failed command, so
+# its log is searched as well
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(wildcard layout/matramp_*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1; \
+	  status=$$?; if [ $$status -ne 0 ] || [ ! -s $*.gds ] || grep -Eq '^(Error|.*: error)' $*.log; then \
+	    cat $*.log; rm -f $*.gds; exit 1; fi
 
 # control logic
 LOGIC := $(BUILD)/logic

@@ -66,6 +66,53 @@ proc bench::run {name {minutes 30}} {
     return [lindex $texts 0]
 }
 
+# decks side by side, one ngspice each in the run folder, every one waited for;
+# a failure of any of them voids them all, with the same log checks as a
+# single run. Returns the logs in the order of the names.
+proc bench::run_all {names {minutes 30}} {
+    set dir [bench::dir]
+    set here [pwd]
+    cd $dir
+    set channels {}
+    set failures {}
+    foreach name $names {
+        set command [list | timeout [expr {$minutes * 60}] ngspice -b $name.sp > $name.log 2> $name.err]
+        if {[catch {open $command w} channel]} {
+            lappend failures "$name.sp did not start ($channel)"
+            break
+        }
+        lappend channels $name $channel
+    }
+    cd $here
+    foreach {name channel} $channels {
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $name.sp ($message), see [file join $dir $name.log]"
+        }
+    }
+    if {[llength $failures]} {
+        error "bench: [join $failures {, and }]"
+    }
+
+    set logs {}
+    foreach name $names {
+        set texts {}
+        foreach file [list $name.log $name.err] {
+            set channel [open [file join $dir $file]]
+            lappend texts [read $channel]
+            close $channel
+        }
+        foreach text $texts {
+            foreach line [split $text \n] {
+                if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+                    error "bench: ngspice reported '[string trim $line]' in [file join $dir $name.log]"
+                }
+            }
+        }
+        lappend logs [lindex $texts 0]
+    }
+    return $logs
+}
+
 # results that a deck echoes as "result NAME = VALUE"
 proc bench::results {text} {
     set values [dict create]

@@ -17,7 +17,7 @@ vsum sum_hold 0 0.4
 rsum sum_hold sum 1k
 xopamp vg amp amp pbias vdd 0 matramp_opamp
 camp amp 0 2p
-xstop sink_dump sum vg stop pbias vdd 0 matramp_stop_switch
+xstop sink_dump sum dump dump vg stop pbias vdd 0 matramp_stop_switch
 vstop stop 0 {vdd}
 xsinkd sink_dump nbias ncas 0 0 0 0 0 0 vdd 0 matramp_sink
 

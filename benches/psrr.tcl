@@ -5,28 +5,36 @@ set trim [bench::trimmed]
 set code [dict get $trim code]
 set sequence [bench::ramp_sequence [dict get $trim slope] 1 0]
 
-# the comparator is clocked, and every driver runs on the rippled supply; the
-# step resolves a 10 MHz sine by 20 points a period
-proc run_with {name amplitude frequency sequence code} {
-    bench::deck $name "matramp supply rejection" [string cat \
-        [bench::drivers] [bench::sources "dc {vdd} sin({vdd} $amplitude $frequency)"] \
+# the comparator is clocked, and every driver runs on the rippled supply
+proc ripple_deck {name frequency step sequence code} {
+    bench::deck $name "matramp supply rejection at $frequency Hz" [string cat \
+        [bench::drivers] [bench::sources "dc {vdd} sin({vdd} 0.05 $frequency)"] \
         [bench::clock clk] [bench::trim_inputs $code] [bench::ramp_inputs $sequence] [bench::dut] \
-        [string map [list @NAME@ $name @END@ [dict get $sequence end]] {
+        [string map [list @NAME@ $name @END@ [dict get $sequence end] @STEP@ $step] {
 .save v(out)
-.tran 1n @END@ 0 5n
+.tran 1n @END@ 0 @STEP@
 .control
 run
 wrdata @NAME@.txt v(out)
 .endc
 }]]
-    bench::run $name
-    set wave [read_waveform [file join [bench::dir] $name.txt]]
-    return [bench::after $wave [dict get $sequence release2]]
 }
 
-set clean [run_with psrr_clean 0 1meg $sequence $code]
-set slow [run_with psrr_1mhz 0.05 1meg $sequence $code]
-set fast [run_with psrr_10mhz 0.05 10meg $sequence $code]
-bench::figure ripple_1mhz_mv [dict get [ripple_peak $slow $clean 0.45 1.40] ripple_mv]
-bench::figure ripple_10mhz_mv [dict get [ripple_peak $fast $clean 0.45 1.40] ripple_mv]
+# each sine gets 20 points a period, and the two runs go side by side
+set runs {psrr_1mhz 1e6 50n ripple_1mhz_mv psrr_10mhz 10e6 5n ripple_10mhz_mv}
+set names {}
+foreach {name frequency step figure} $runs {
+    ripple_deck $name $frequency $step $sequence $code
+    lappend names $name
+}
+bench::run_all $names
+
+# every run against a smooth fit of its own ramp
+foreach {name frequency step figure} $runs {
+    set wave [bench::after [read_waveform [file join [bench::dir] $name.txt]] [dict get $sequence release2]]
+    set ripple [ripple_fit $wave 0.45 1.40]
+    bench::note [format "%s: peak residual %.3f mV at %.3f us, fit of order %d" \
+        $name [dict get $ripple ripple_mv] [expr {[dict get $ripple time] * 1e6}] [dict get $ripple order]]
+    bench::figure $figure [dict get $ripple ripple_mv]
+}
 bench::figure code $code

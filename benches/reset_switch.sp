@@ -29,8 +29,8 @@ xladder vref tapsel cref vg2 vdd 0 matramp_ladder
 rtrim5 vdd trim5 1k
 xsink sink nbias ncas trim5 0 0 0 0 0 vdd 0 matramp_sink
 rstop vdd stop 1k
-xstop sink sum2 vg2 stop pbias vdd 0 matramp_stop_switch
-xreset sum2 out2 vg2 rst2 vdd 0 matramp_reset_switch
+xstop sink sum2 dump2 dump2 vg2 stop pbias vdd 0 matramp_stop_switch
+xreset sum2 out2 dump2 rst2 vdd 0 matramp_reset_switch
 xcap sum2 out2 matramp_cap
 xopamp vg2 sum2 out2 pbias vdd 0 matramp_opamp
 cload out2 0 2p

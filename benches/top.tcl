@@ -60,7 +60,8 @@ ccmp cmp 0 5f
 xdut out vref ibias clk a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_reset a_stop a_tapsel a_cmpen cmp vdd 0 matramp_analog
 cload out 0 2p
 
-.save v(out) v(reset) v(stop) v(done) v(fault) v(trim0) v(tapsel)
+.save v(out) v(reset) v(done) v(fault) v(trim0) v(clk) v(valid)
++ v(xdut.core) v(xdut.xladder.tap9) v(xdut.xladder.tap23)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .tran 5n 170u 0 100n
 
@@ -70,19 +71,13 @@ let half = @VDD@/2
 meas tran trial_release when v(reset)=half fall=1
 meas tran verify_release when v(reset)=half fall=2
 meas tran ramp_release when v(reset)=half fall=3
-meas tran ramp_stop when v(stop)=half rise=1
-meas tran out_start find v(out) at=ramp_release
-meas tran out_stop find v(out) at=ramp_stop
-meas tran out_low min v(out) from=ramp_release to=ramp_stop
-meas tran out_high max v(out) from=ramp_release to=ramp_stop
 meas tran bit0 find v(trim0) at=verify_release
-meas tran fault_end find v(fault) at=ramp_release
-meas tran done_end find v(done) at=ramp_release
+let last = length(v(done)) - 1
+let done_end = v(done)[last]
+let fault_end = v(fault)[last]
 echo "result trial_release = $&trial_release"
+echo "result verify_release = $&verify_release"
 echo "result ramp_release = $&ramp_release"
-echo "result ramp_stop = $&ramp_stop"
-echo "result out_low = $&out_low"
-echo "result out_high = $&out_high"
 echo "result bit0 = $&bit0"
 echo "result fault = $&fault_end"
 echo "result done = $&done_end"
@@ -96,13 +91,25 @@ foreach bit 7 6 5 4 3 2 1 0
   let level = verify_c$bit
   echo "result verify_count$bit = $&level"
 end
+wrdata top_core.txt v(xdut.core)
+wrdata top_tap9.txt v(xdut.xladder.tap9)
+wrdata top_tap23.txt v(xdut.xladder.tap23)
+wrdata top_clk.txt v(clk)
+wrdata top_valid.txt v(valid)
+wrdata top_out.txt v(out)
 .endc
 }]
 
 set values [bench::results [bench::run top]]
 
+# a logic output between the rails is unknown, so it cannot stand for a bit
 proc level {values name} {
-    return [expr {[bench::result $values $name] > [bench::vdd] / 2.0 ? 1 : 0}]
+    set value [bench::result $values $name]
+    set vdd [bench::vdd]
+    if {$value > 0.1 * $vdd && $value < 0.9 * $vdd} {
+        error "top: $name is $value V, neither low nor high"
+    }
+    return [expr {$value > $vdd / 2.0 ? 1 : 0}]
 }
 set trial 0
 set verify 0
@@ -111,16 +118,48 @@ for {set bit 7} {$bit >= 0} {incr bit -1} {
     set verify [expr {2 * $verify + [level $values verify_count$bit]}]
 }
 set bit0 [level $values bit0]
-set decision_ok [expr {$bit0 == ($trial >= 70 ? 1 : 0)}]
-set span [expr {[bench::result $values out_high] - [bench::result $values out_low]}]
 
-bench::figure span_v $span
-bench::figure decision_ok $decision_ok
+proc wave {name} {
+    return [::matramp::measure::read_waveform [file join [bench::dir] top_$name.txt]]
+}
+set half [expr {$vdd / 2.0}]
+
+# edges between the tap crossings of the trial ramp on the core node, against
+# the taps' own mean levels over the trial
+set trial_release [bench::result $values trial_release]
+set verify_release [bench::result $values verify_release]
+set core [wave core]
+set taps {}
+foreach tap {tap9 tap23} {
+    lappend taps [dict get [::matramp::measure::wave_stats [wave $tap] $trial_release $verify_release] mean]
+}
+set low [::matramp::measure::first_crossing $core [lindex $taps 0] $trial_release]
+set high [::matramp::measure::first_crossing $core [lindex $taps 1] $low]
+set edges [::matramp::measure::count_edges [wave clk] $half $low $high]
+bench::note [format "trial ramp crosses tap 9 (%.4f V) at %.4f us and tap 23 (%.4f V) at %.4f us" \
+    [lindex $taps 0] [expr {$low * 1e6}] [lindex $taps 1] [expr {$high * 1e6}]]
+
+set decision [::matramp::measure::decision_check [dict create trial $trial verify $verify bit0 $bit0 \
+    done [level $values done] fault [level $values fault] edges $edges]]
+if {![dict get $decision ok]} {
+    bench::note "decision fails: [dict get $decision reason]"
+}
+
+# full ramp while RAMP_VALID is high
+set valid [wave valid]
+set ramp_release [bench::result $values ramp_release]
+set valid_start [::matramp::measure::first_crossing $valid $half $ramp_release]
+set valid_stop [::matramp::measure::first_crossing $valid $half $valid_start fall]
+set ramp [::matramp::measure::wave_stats [wave out] $valid_start $valid_stop]
+
+bench::figure span_v [dict get $ramp span]
+bench::figure decision_ok [dict get $decision ok]
 bench::figure trial_count $trial
+bench::figure trial_edges $edges
 bench::figure verify_count $verify
 bench::figure bit0 $bit0
 bench::figure code_search $code
 bench::figure cal_fault [level $values fault]
 bench::figure cal_done [level $values done]
-bench::figure ramp_start_v [bench::result $values out_low]
-bench::figure ramp_end_v [bench::result $values out_high]
+bench::figure ramp_start_v [dict get $ramp low]
+bench::figure ramp_end_v [dict get $ramp high]

@@ -1,14 +1,20 @@
 package require Tcl 8.6
 package require math::statistics
+package require math::linearalgebra
 
 namespace eval ::matramp::measure {
-    namespace export read_waveform inl_fit ripple_peak settle_time slope_duration trim_pick
+    namespace export read_waveform inl_fit ripple_peak ripple_fit settle_time slope_duration trim_pick \
+        first_crossing count_edges wave_stats decision_check recovery_tau
 
     # fewest raw samples that a window must hold
     variable minimum_points 50
 
     # fewest points of the grid that a line is fitted on
     variable grid_points 5000
+
+    # a cubic cannot follow a 1 MHz ripple over a 50 us ramp and still takes
+    # out the ramp's bow; a fifth order reads a 1 MHz sine up to 8% high
+    variable ripple_order 3
 
     # decimal numbers only, because Tcl would also take hex, NaN and Inf
     variable pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -166,7 +172,7 @@ proc ::matramp::measure::window_record {times values low high where} {
 # breakpoints, and a fit over raw samples would give those instants most of the
 # weight. On the grid every part of the ramp counts by its duration, as it does
 # in an ADC histogram. Residuals are still taken at every raw sample.
-proc ::matramp::measure::line_fit {times values where} {
+proc ::matramp::measure::uniform_grid {times values where} {
     variable grid_points
 
     set first [lindex $times 0]
@@ -178,7 +184,13 @@ proc ::matramp::measure::line_fit {times values where} {
         lappend grid [expr {$first + $index * $step}]
     }
     lappend grid $last
-    set levels [values_at $times $values $grid $where]
+    return [list $grid [values_at $times $values $grid $where]]
+}
+
+proc ::matramp::measure::line_fit {times values where} {
+    lassign [uniform_grid $times $values $where] grid levels
+    set first [lindex $grid 0]
+    set last [lindex $grid end]
 
     # linear-model works from raw sums, which lose digits to a large time
     # offset, so time is counted from the middle of the window
@@ -189,6 +201,63 @@ proc ::matramp::measure::line_fit {times values where} {
     }
     lassign [::math::statistics::linear-model $offsets $levels] mean slope
     return [list $slope $mean $middle]
+}
+
+# polynomial of the given order in time scaled to -1 .. 1 over the window, on
+# the same uniform grid as the line; returns the coefficients, the middle and
+# the half width
+proc ::matramp::measure::polynomial_fit {times values order where} {
+    lassign [uniform_grid $times $values $where] grid levels
+    set middle [expr {0.5 * ([lindex $grid 0] + [lindex $grid end])}]
+    set half [expr {0.5 * ([lindex $grid end] - [lindex $grid 0])}]
+    set rows {}
+    foreach time $grid {
+        set x [expr {($time - $middle) / $half}]
+        set power 1.0
+        set row {}
+        for {set degree 0} {$degree <= $order} {incr degree} {
+            lappend row $power
+            set power [expr {$power * $x}]
+        }
+        lappend rows $row
+    }
+    set coefficients [::math::linearalgebra::leastSquaresSVD $rows $levels]
+    return [list $coefficients $middle $half]
+}
+
+proc ::matramp::measure::polynomial_at {coefficients middle half time} {
+    set x [expr {($time - $middle) / $half}]
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
+# a time that must lie inside the record
+proc ::matramp::measure::record_time {times text name where} {
+    set value [argument $text $name $where]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$value < $first || $value > $last} {
+        error "$where: $name $value s lies outside the record ($first s to $last s)"
+    }
+    return $value
+}
+
+# the record cut to start .. stop, with interpolated ends
+proc ::matramp::measure::cut {times values start stop where} {
+    set inside_times [list $start]
+    set inside_values [values_at $times $values [list $start] $where]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend inside_times $time
+            lappend inside_values $value
+        }
+    }
+    lappend inside_times $stop
+    lappend inside_values [values_at $times $values [list $stop] $where]
+    return [list $inside_times $inside_values]
 }
 
 # measurements
@@ -377,6 +446,162 @@ proc ::matramp::measure::ripple_peak {wave reference low high} {
     dict create ripple_mv [expr {$peak * 1e3}] time $peak_time points [dict get $window points]
 }
 
+proc ::matramp::measure::ripple_fit {wave low high {order ""}} {
+    variable ripple_order
+    if {$order eq ""} {
+        set order $ripple_order
+    }
+    if {![regexp {^[1-9]$} $order]} {
+        error "ripple_fit: order '$order' is not a whole number from 1 to 9"
+    }
+    lassign [samples $wave "ripple_fit: wave"] times values
+    set window [window_record $times $values $low $high ripple_fit]
+    set times [dict get $window times]
+    set values [dict get $window values]
+    lassign [polynomial_fit $times $values $order ripple_fit] coefficients middle half
+
+    # largest residual, first one on a tie
+    set worst 0.0
+    set worst_time [lindex $times 0]
+    foreach time $times value $values {
+        set residual [expr {$value - [polynomial_at $coefficients $middle $half $time]}]
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+            set worst_time $time
+        }
+    }
+    dict create \
+        ripple_mv [expr {abs($worst) * 1e3}] \
+        worst_mv [expr {$worst * 1e3}] \
+        time $worst_time \
+        order $order \
+        points [dict get $window points] \
+        start [dict get $window start] \
+        stop [dict get $window stop]
+}
+
+proc ::matramp::measure::first_crossing {wave level after {direction rise}} {
+    lassign [samples $wave "first_crossing: wave"] times values
+    set level [argument $level level first_crossing]
+    set after [record_time $times $after after first_crossing]
+    if {$direction ni {rise fall}} {
+        error "first_crossing: direction '$direction' is neither rise nor fall"
+    }
+    set sign [expr {$direction eq "rise" ? 1 : -1}]
+
+    set previous_time $after
+    set previous [values_at $times $values [list $after] first_crossing]
+    set low $previous
+    set high $previous
+    foreach time $times value $values {
+        if {$time <= $after} {
+            continue
+        }
+        if {$sign * ($previous - $level) < 0 && $sign * ($value - $level) >= 0} {
+            return [crossing $previous_time $previous $time $value $level]
+        }
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+        set previous_time $time
+        set previous $value
+    }
+    error "first_crossing: wave does not ${direction} through $level V after $after s (it stays between $low V and $high V)"
+}
+
+proc ::matramp::measure::count_edges {wave threshold start stop} {
+    lassign [samples $wave "count_edges: wave"] times values
+    set threshold [argument $threshold threshold count_edges]
+    set start [record_time $times $start start count_edges]
+    set stop [record_time $times $stop stop count_edges]
+    if {!($start < $stop)} {
+        error "count_edges: start $start s is not before stop $stop s"
+    }
+
+    # a wave that never crosses the threshold is no clock, so it cannot count 0
+    set low [::tcl::mathfunc::min {*}$values]
+    set high [::tcl::mathfunc::max {*}$values]
+    if {!($low < $threshold && $high >= $threshold)} {
+        error "count_edges: wave stays between $low V and $high V, so it never crosses the threshold $threshold V"
+    }
+
+    # rising edges from start, exclusive, to stop, inclusive
+    set count 0
+    foreach time0 [lrange $times 0 end-1] value0 [lrange $values 0 end-1] \
+        time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
+        if {$value0 < $threshold && $value1 >= $threshold} {
+            set edge [crossing $time0 $value0 $time1 $value1 $threshold]
+            if {$edge > $start && $edge <= $stop} {
+                incr count
+            }
+        }
+    }
+    return $count
+}
+
+proc ::matramp::measure::wave_stats {wave start stop} {
+    lassign [samples $wave "wave_stats: wave"] times values
+    set start [record_time $times $start start wave_stats]
+    set stop [record_time $times $stop stop wave_stats]
+    if {!($start < $stop)} {
+        error "wave_stats: start $start s is not before stop $stop s"
+    }
+    lassign [cut $times $values $start $stop wave_stats] times values
+
+    # trapezoidal mean, so that crowded time steps carry no extra weight
+    set area 0.0
+    foreach time0 [lrange $times 0 end-1] value0 [lrange $values 0 end-1] \
+        time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($value0 + $value1) * ($time1 - $time0)}]
+    }
+    set low [::tcl::mathfunc::min {*}$values]
+    set high [::tcl::mathfunc::max {*}$values]
+    dict create low $low high $high span [expr {$high - $low}] mean [expr {$area / ($stop - $start)}]
+}
+
+proc ::matramp::measure::decision_check {levels} {
+    set names {trial verify bit0 done fault edges}
+    if {[catch {dict size $levels}]} {
+        error "decision_check: '$levels' is not a list of names and values"
+    }
+    foreach name [dict keys $levels] {
+        if {$name ni $names} {
+            error "decision_check: unknown item '$name', the items are: $names"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $levels $name]} {
+            error "decision_check: no $name given"
+        }
+        set text [dict get $levels $name]
+        if {$name in {trial verify edges}} {
+            if {![regexp {^[0-9]+$} $text] || [scan $text %d value] != 1} {
+                error "decision_check: $name '$text' is not a count"
+            }
+        } elseif {$text in {0 1}} {
+            set value $text
+        } else {
+            error "decision_check: $name '$text' is neither 0 nor 1"
+        }
+        set $name $value
+    }
+
+    # target and verify window of matramp_ctrl
+    if {!$done} {
+        set reason "CAL_DONE is low at the end"
+    } elseif {$fault} {
+        set reason "CAL_FAULT is high at the end"
+    } elseif {$verify < 69 || $verify > 71} {
+        set reason "verify count $verify lies outside 69 to 71"
+    } elseif {$bit0 != ($trial >= 70)} {
+        set reason "bit 0 is $bit0 after a trial count of $trial"
+    } elseif {abs($trial - $edges) > 1} {
+        set reason "trial count $trial is more than 1 away from the $edges clock edges between the tap crossings"
+    } else {
+        return [dict create ok 1 reason ""]
+    }
+    dict create ok 0 reason $reason
+}
+
 proc ::matramp::measure::settle_time {wave start tolerance} {
     lassign [samples $wave "settle_time: wave"] times values
     set start [argument $start start settle_time]
@@ -418,6 +643,35 @@ proc ::matramp::measure::settle_time {wave start tolerance} {
         error "settle_time: record too short to show a final value: the wave enters the band of $tolerance V around $final V for the last time at $settled s, inside the last 10% of the record from $start s to $last s"
     }
     expr {$settled - $start}
+}
+
+proc ::matramp::measure::recovery_tau {wave closed end {first 20e-9} {second 60e-9} {slope 0}} {
+    lassign [samples $wave "recovery_tau: wave"] times values
+    set closed [record_time $times $closed closed recovery_tau]
+    set end [record_time $times $end end recovery_tau]
+    set first [argument $first first recovery_tau]
+    set second [argument $second second recovery_tau]
+    set slope [argument $slope slope recovery_tau]
+    if {!(0 < $first && $first < $second)} {
+        error "recovery_tau: instants $first s and $second s after closing do not follow each other after 0"
+    }
+    set early [expr {$closed + $first}]
+    set late [expr {$closed + $second}]
+    if {!($late < $end)} {
+        error "recovery_tau: second instant $late s is not before the end $end s"
+    }
+
+    # deficit against the end value, carried back along the ramp's slope
+    lassign [values_at $times $values [list $early $late $end] recovery_tau] early_value late_value final
+    set early_deficit [expr {$final - $slope * ($end - $early) - $early_value}]
+    set late_deficit [expr {$final - $slope * ($end - $late) - $late_value}]
+    if {!($early_deficit * $late_deficit > 0 && abs($early_deficit) > abs($late_deficit))} {
+        error "recovery_tau: deficit of $early_deficit V at $early s and $late_deficit V at $late s does not decay"
+    }
+    dict create \
+        tau [expr {($second - $first) / log($early_deficit / $late_deficit)}] \
+        early_deficit $early_deficit \
+        late_deficit $late_deficit
 }
 
 proc ::matramp::measure::trim_pick {currents capacitance {target 20000.0} {loaded 0}} {

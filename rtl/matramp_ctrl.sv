@@ -124,18 +124,19 @@ module matramp_ctrl (
                         state         <= CAL_RESET;
                         timer         <= '0;
                         RESET         <= 1'b1;
-                        STOP          <= 1'b0;
                     end else if (RUN) begin
                         state <= RUN_RESET;
                         timer <= '0;
                         RESET <= 1'b1;
-                        STOP  <= 1'b0;
                     end
                 end
 
                 // the comparator runs in the last reset clocks, so that its latch
                 // and both synchroniser stages are refreshed at 0.40 V by release
+                // STOP falls one clock after RESET rises, so that the sink
+                // rejoins sum only through a closed reset switch
                 CAL_RESET: begin
+                    STOP  <= 1'b0;
                     CMPEN <= timer + 8'd1 >= 8'(RESET_CLOCKS - CMPEN_CLOCKS);
                     if (timer == 8'(RESET_CLOCKS - 1)) begin
                         RESET <= 1'b0;
@@ -187,6 +188,7 @@ module matramp_ctrl (
                 CAL_HIGH: ;
 
                 RUN_RESET: begin
+                    STOP <= 1'b0;
                     if (timer == 8'(RESET_CLOCKS - 1)) begin
                         RESET <= 1'b0;
                         state <= RUN_RAMP;

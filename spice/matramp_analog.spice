@@ -1,8 +1,9 @@
 .subckt matramp_analog OUT VREF IBIAS CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST STOP TAPSEL CMPEN CMP VDD VSS
 xbias IBIAS nbias ncas pbias VDD VSS matramp_bias
-xintegrator OUT vg nbias ncas pbias TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST STOP VDD VSS matramp_integrator
+xintegrator core vg nbias ncas pbias TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST STOP VDD VSS matramp_integrator
+xoutput core OUT VSS matramp_output
 xladder VREF TAPSEL cref vg VDD VSS matramp_ladder
-xcomparator OUT cref CLK CMPEN CMP VDD VSS matramp_comparator
+xcomparator core cref CLK CMPEN CMP VDD VSS matramp_comparator
 
 * estimated wire loads: bias lines run across the block
 cw_nbias nbias VSS 60f
@@ -10,5 +11,6 @@ cw_ncas ncas VSS 40f
 cw_pbias pbias VSS 60f
 cw_vg vg VSS 40f
 cw_cref cref VSS 20f
+cw_core core VSS 30f
 cw_out OUT VSS 30f
 .ends matramp_analog

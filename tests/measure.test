@@ -416,6 +416,314 @@ test trim-2.5 {loaded flag that is not a boolean} -body {
     trim_pick [unit_currents] 10e-12 20000 maybe
 } -returnCodes error -result "trim_pick: loaded 'maybe' is not a boolean"
 
+# ripple_fit
+
+proc rippled_ramp {t amplitude frequency {phase 0} {bow 0}} {
+    set x [expr {(2.0 * $t - 52.5e-6) / 47.5e-6}]
+    expr {0.40 + 2e4 * $t + $bow * ($x * $x - 1) + $amplitude * sin(2 * $::pi * $frequency * $t + $phase)}
+}
+
+set fit_times [span 0 53e-6 7e-9]
+
+# the cubic takes up a little of a 1 MHz sine near the window's ends, which
+# reads at most 4% high over this window whatever the phase
+test fit-1.1 {1 mV at 1 MHz on a straight ramp} -body {
+    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40] ripple_mv order
+} -match near -result {{1.02 0.02} 3}
+
+test fit-1.2 {2 mV at 1 MHz, other phase} -body {
+    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 2e-3 1e6 1.2}] 0.45 1.40] ripple_mv
+} -match near -result {{2.04 0.04}}
+
+test fit-1.3 {bow of 100 uV is taken out} -body {
+    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6 0 100e-6}] 0.45 1.40] ripple_mv
+} -match near -result {{1.02 0.02}}
+
+test fit-1.4 {1 mV at 10 MHz, 20 points a period} -body {
+    keys [ripple_fit [sampled [span 0 53e-6 5e-9] {rippled_ramp $t 1e-3 10e6 0.3}] 0.45 1.40] ripple_mv
+} -match near -result {{1.0 0.015}}
+
+test fit-1.5 {clean ramp} -body {
+    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 0 1e6}] 0.45 1.40] ripple_mv start stop
+} -match near -result {{0 1e-6} {2.5e-6 1e-12} {50e-6 1e-12}}
+
+test fit-1.6 {fifth order on request} -body {
+    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40 5] ripple_mv order
+} -match near -result {{1.04 0.045} 5}
+
+test fit-2.1 {ramp that stops short of the window} -body {
+    ripple_fit [sampled $fit_times {expr {min(1.30, [rippled_ramp $t 1e-3 1e6])}}] 0.45 1.40
+} -returnCodes error -match glob -result "ripple_fit: ramp stops short of 1.4 V *"
+
+test fit-2.2 {ramp that starts inside the window} -body {
+    ripple_fit [sampled $fit_times {expr {[rippled_ramp $t 1e-3 1e6] + 0.1}}] 0.45 1.40
+} -returnCodes error -match glob -result "ripple_fit: ramp never falls below 0.45 V *"
+
+test fit-2.3 {empty wave} -body {
+    ripple_fit {} 0.45 1.40
+} -returnCodes error -result "ripple_fit: wave: 0 samples, a waveform needs at least 2"
+
+test fit-2.4 {garbled sample} -body {
+    ripple_fit [lreplace [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 100 100 {7e-7 0.4O}] 0.45 1.40
+} -returnCodes error -result "ripple_fit: wave: sample 100 '7e-7 0.4O' is not a pair of numbers"
+
+test fit-2.5 {garbled file} -body {
+    ripple_fit [read_waveform [file join $cases garbled.txt]] 0.45 1.40
+} -returnCodes error -match glob -result "read_waveform: */garbled.txt: line 4: *"
+
+test fit-2.6 {order out of range} -body {
+    ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40 0
+} -returnCodes error -result "ripple_fit: order '0' is not a whole number from 1 to 9"
+
+# clock, trial ramp and tap crossings
+
+# trapezoid clock of 2 ns edges with its first rise from 0.25 us, crossing 0.9 V
+# 1 ns into each edge
+proc clock_wave {t period} {
+    if {$t < 0.25e-6} {
+        return 0.0
+    }
+    set phase [expr {fmod($t - 0.25e-6, $period)}]
+    set fall [expr {$period / 2}]
+    piecewise $phase [list 0.0 0.0 2e-9 1.8 $fall 1.8 [expr {$fall + 2e-9}] 0.0 $period 0.0]
+}
+
+set clock_times [span 0 45e-6 3e-9]
+set clock_2mhz [sampled $clock_times {clock_wave $t 0.5e-6}]
+
+# 20 mV/us from 2 us, through 0.45 V at 4.5 us and 1.15 V at 39.5 us, so the
+# rising edges from 4.751 us to 39.251 us fall between the crossings
+set trial_ramp [sampled [span 0 45e-6 20e-9] {piecewise $t {0 0.40 2e-6 0.40 45e-6 1.26}}]
+
+test edges-1.1 {edges between the tap crossings of a trial ramp} -body {
+    set low [first_crossing $trial_ramp 0.45 0]
+    set high [first_crossing $trial_ramp 1.15 $low]
+    list $low $high [count_edges $clock_2mhz 0.9 $low $high]
+} -match near -result {{4.5e-6 1e-12} {39.5e-6 1e-12} 70}
+
+test edges-1.2 {clocks of half and twice the frequency} -body {
+    list [count_edges [sampled $clock_times {clock_wave $t 1e-6}] 0.9 4.5e-6 39.5e-6] \
+        [count_edges [sampled $clock_times {clock_wave $t 0.25e-6}] 0.9 4.5e-6 39.5e-6]
+} -result {35 140}
+
+# a window that holds one rising edge more than falling ones, and one that
+# holds one less
+test edges-1.3 {rising edges only} -body {
+    list [count_edges $clock_2mhz 0.9 0.6e-6 2.3e-6] [count_edges $clock_2mhz 0.9 0.4e-6 2.1e-6]
+} -result {4 3}
+
+# samples on the threshold put the rising edges exactly at 1.5 us and 4.5 us
+test edges-1.4 {edge at stop counts, edge at start does not} -body {
+    set wave {{0 0} {1e-6 0} {1.5e-6 0.9} {2e-6 1.8} {3e-6 1.8} {3.5e-6 0} {4e-6 0} {4.5e-6 0.9} {5e-6 1.8}}
+    list [count_edges $wave 0.9 1.5e-6 4.5e-6] [count_edges $wave 0.9 1.4e-6 4.5e-6] \
+        [count_edges $wave 0.9 1.5e-6 4.4e-6]
+} -result {1 2 0}
+
+test edges-2.1 {clock stuck low} -body {
+    count_edges [sampled $clock_times {expr {0.0}}] 0.9 4.5e-6 39.5e-6
+} -returnCodes error -result "count_edges: wave stays between 0.0 V and 0.0 V, so it never crosses the threshold 0.9 V"
+
+test edges-2.2 {empty clock} -body {
+    count_edges {} 0.9 4.5e-6 39.5e-6
+} -returnCodes error -result "count_edges: wave: 0 samples, a waveform needs at least 2"
+
+test edges-2.3 {garbled clock} -body {
+    count_edges [lreplace $clock_2mhz 10 10 {3e-8 abc}] 0.9 4.5e-6 39.5e-6
+} -returnCodes error -result "count_edges: wave: sample 10 '3e-8 abc' is not a pair of numbers"
+
+test edges-2.4 {missing clock file} -body {
+    count_edges [read_waveform [file join $cases no_such_clock.txt]] 0.9 4.5e-6 39.5e-6
+} -returnCodes error -match glob -result "read_waveform: */no_such_clock.txt: no such file"
+
+test edges-2.5 {window beyond the record} -body {
+    count_edges $clock_2mhz 0.9 4.5e-6 50e-6
+} -returnCodes error -match glob -result "count_edges: stop 5*e-5 s lies outside the record (0.0 s to 4.5*e-5 s)"
+
+test edges-2.6 {window backwards} -body {
+    count_edges $clock_2mhz 0.9 39.5e-6 4.5e-6
+} -returnCodes error -result "count_edges: start 3.95e-5 s is not before stop 4.5e-6 s"
+
+test crossing-1.1 {falling crossing after a time} -body {
+    set wave [sampled [span 0 10e-6 10e-9] {piecewise $t {0 0 2e-6 1 4e-6 0 6e-6 1 8e-6 0}}]
+    list [first_crossing $wave 0.25 0] [first_crossing $wave 0.25 1e-6] \
+        [first_crossing $wave 0.25 0 fall] [first_crossing $wave 0.25 4e-6 fall]
+} -match near -result {{0.5e-6 1e-12} {4.5e-6 1e-12} {3.5e-6 1e-12} {7.5e-6 1e-12}}
+
+test crossing-2.1 {no crossing after the time} -body {
+    first_crossing $trial_ramp 1.30 0
+} -returnCodes error -result "first_crossing: wave does not rise through 1.3 V after 0.0 s (it stays between 0.4 V and 1.26 V)"
+
+test crossing-2.2 {wave above the level from the start} -body {
+    first_crossing $trial_ramp 0.30 0
+} -returnCodes error -match glob -result "first_crossing: wave does not rise through 0.3 V after 0.0 s *"
+
+test crossing-2.3 {direction that is not rise or fall} -body {
+    first_crossing $trial_ramp 0.45 0 up
+} -returnCodes error -result "first_crossing: direction 'up' is neither rise nor fall"
+
+test crossing-2.4 {garbled level} -body {
+    first_crossing $trial_ramp 0x1 0
+} -returnCodes error -result "first_crossing: level '0x1' is not a number"
+
+test crossing-2.5 {empty wave} -body {
+    first_crossing {} 0.45 0
+} -returnCodes error -result "first_crossing: wave: 0 samples, a waveform needs at least 2"
+
+# wave_stats
+
+test stats-1.1 {triangle with interpolated ends} -body {
+    set wave [sampled [span 0 4e-6 0.3e-6] {piecewise $t {0 0.2 1.2e-6 1.4 2.4e-6 0.2 4e-6 0.2}}]
+    keys [wave_stats $wave 0.6e-6 1.8e-6] low high span mean
+} -match near -result {{0.8 1e-12} {1.4 1e-12} {0.6 1e-12} {1.1 1e-12}}
+
+test stats-1.2 {low before high and high before low} -body {
+    list [keys [wave_stats {{0 0.3} {1e-6 1.2} {2e-6 0.5}} 0 2e-6] low high] \
+        [keys [wave_stats {{0 1.2} {1e-6 0.3} {2e-6 0.5}} 0 2e-6] low high]
+} -result {{0.3 1.2} {0.3 1.2}}
+
+test stats-2.1 {window beyond the record} -body {
+    wave_stats $trial_ramp -1e-6 5e-6
+} -returnCodes error -match glob -result "wave_stats: start -1e-6 s lies outside the record *"
+
+test stats-2.2 {garbled wave} -body {
+    wave_stats {{0 0.4} {1e-6 nan}} 0 1e-6
+} -returnCodes error -result "wave_stats: wave: sample 1 '1e-6 nan' is not a pair of numbers"
+
+# decision_check
+
+proc decision {args} {
+    set levels [dict merge {trial 70 verify 70 bit0 1 done 1 fault 0 edges 70} $args]
+    keys [decision_check $levels] ok reason
+}
+
+test decision-1.1 {kept bit and counts that agree} -body {
+    list [decision] [decision trial 69 bit0 0 edges 69]
+} -result {{1 {}} {1 {}}}
+
+test decision-1.2 {trial count one edge off, both ways} -body {
+    list [lindex [decision edges 71] 0] [lindex [decision edges 69] 0] \
+        [lindex [decision trial 69 bit0 0 edges 70] 0]
+} -result {1 1 1}
+
+test decision-1.3 {trial count two edges off, both ways} -body {
+    list [decision edges 72] [lindex [decision edges 68] 0]
+} -result {{0 {trial count 70 is more than 1 away from the 72 clock edges between the tap crossings}} 0}
+
+test decision-1.4 {bit 0 that disagrees with its count, both ways} -body {
+    list [decision bit0 0] [decision trial 69 bit0 1 edges 69]
+} -result {{0 {bit 0 is 0 after a trial count of 70}} {0 {bit 0 is 1 after a trial count of 69}}}
+
+test decision-1.5 {verify count at and beyond its window} -body {
+    list [lindex [decision verify 69] 0] [lindex [decision verify 71] 0] \
+        [decision verify 68] [lindex [decision verify 72] 0]
+} -result {1 1 {0 {verify count 68 lies outside 69 to 71}} 0}
+
+test decision-1.6 {count of 2 with CAL_FAULT high} -body {
+    decision trial 2 verify 2 bit0 0 fault 1 edges 2
+} -result {0 {CAL_FAULT is high at the end}}
+
+test decision-1.7 {search not done} -body {
+    decision done 0
+} -result {0 {CAL_DONE is low at the end}}
+
+test decision-2.1 {missing item} -body {
+    decision_check {trial 70 verify 70 bit0 1 done 1 fault 0}
+} -returnCodes error -result "decision_check: no edges given"
+
+test decision-2.2 {garbled count} -body {
+    decision_check {trial 7O verify 70 bit0 1 done 1 fault 0 edges 70}
+} -returnCodes error -result "decision_check: trial '7O' is not a count"
+
+test decision-2.3 {level that is not a bit} -body {
+    decision_check {trial 70 verify 70 bit0 1.8 done 1 fault 0 edges 70}
+} -returnCodes error -result "decision_check: bit0 '1.8' is neither 0 nor 1"
+
+test decision-2.4 {unknown item} -body {
+    decision_check {trial 70 verify 70 bit0 1 done 1 fault 0 edges 70 code 28}
+} -returnCodes error -result "decision_check: unknown item 'code', the items are: trial verify bit0 done fault edges"
+
+test decision-2.5 {odd list} -body {
+    decision_check {trial 70 verify}
+} -returnCodes error -result "decision_check: 'trial 70 verify' is not a list of names and values"
+
+# recovery_tau
+
+# a kick of 200 mV at 1 us on a ramp of 20 mV/us, recovering with tau, and the
+# acquisition ending at 2 us, long enough for no residual to show
+proc kicked {t tau {slope 2e4}} {
+    set value [expr {1.35 + $slope * ($t - 2e-6)}]
+    if {$t > 1e-6} {
+        set value [expr {$value - 0.2 * exp(-($t - 1e-6) / $tau)}]
+    }
+    return $value
+}
+
+set kick_times [span 0.9e-6 2.1e-6 1e-9]
+
+test tau-1.1 {exponential on a level} -body {
+    set wave [sampled $kick_times {kicked $t 40e-9 0}]
+    keys [recovery_tau $wave 1e-6 2e-6] tau early_deficit late_deficit
+} -match near -result {{40e-9 1e-12} {0.121306 1e-6} {0.044626 1e-6}}
+
+test tau-1.2 {exponential on the ramp, slope given} -body {
+    set wave [sampled $kick_times {kicked $t 40e-9}]
+    keys [recovery_tau $wave 1e-6 2e-6 20e-9 60e-9 2e4] tau
+} -match near -result {{40e-9 1e-12}}
+
+test tau-1.3 {twice the time constant reads twice} -body {
+    set wave [sampled $kick_times {kicked $t 80e-9}]
+    keys [recovery_tau $wave 1e-6 2e-6 20e-9 60e-9 2e4] tau
+} -match near -result {{80e-9 1e-11}}
+
+test tau-1.4 {ramp left in the deficit reads long} -body {
+    set wave [sampled $kick_times {kicked $t 40e-9}]
+    expr {[dict get [recovery_tau $wave 1e-6 2e-6] tau] > 41e-9}
+} -result 1
+
+test tau-1.5 {kick upwards, other instants} -body {
+    set wave [sampled $kick_times {expr {1.35 + 0.1 * ($t > 1e-6 ? exp(-($t - 1e-6) / 30e-9) : 0)}}]
+    keys [recovery_tau $wave 1e-6 2e-6 10e-9 50e-9] tau
+} -match near -result {{30e-9 1e-12}}
+
+test tau-2.1 {deficit that holds} -body {
+    set wave [sampled $kick_times {expr {$t > 1e-6 && $t < 1.5e-6 ? 1.3 : 1.35}}]
+    recovery_tau $wave 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: deficit of 0.05* V at 1.02e-6 s and 0.05* V at 1.06e-6 s does not decay"
+
+test tau-2.2 {deficit that grows} -body {
+    set wave [sampled $kick_times {piecewise $t {0 1.35 1e-6 1.35 1.02e-6 1.30 1.06e-6 1.25 1.1e-6 1.35 3e-6 1.35}}]
+    recovery_tau $wave 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: deficit of 0.05* V at 1.02e-6 s and 0.1* V at 1.06e-6 s does not decay"
+
+test tau-2.3 {wave already settled} -body {
+    recovery_tau [sampled $kick_times {expr {1.35}}] 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: deficit of 0.0 V at * does not decay"
+
+test tau-2.4 {overshoot at the second instant} -body {
+    set wave [sampled $kick_times {piecewise $t {0 1.35 1e-6 1.35 1.02e-6 1.30 1.06e-6 1.36 1.1e-6 1.35 3e-6 1.35}}]
+    recovery_tau $wave 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: deficit of 0.05* V at 1.02e-6 s and -0.01* V at 1.06e-6 s does not decay"
+
+test tau-2.5 {record that ends before the acquisition} -body {
+    recovery_tau [sampled [span 0.9e-6 1.5e-6 1e-9] {kicked $t 40e-9}] 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: end 2e-6 s lies outside the record (9*e-7 s to 1.5*e-6 s)"
+
+test tau-2.6 {record that starts after the switch closes} -body {
+    recovery_tau [sampled [span 1.01e-6 2.1e-6 1e-9] {kicked $t 40e-9}] 1e-6 2e-6
+} -returnCodes error -match glob -result "recovery_tau: closed 1e-6 s lies outside the record *"
+
+test tau-2.7 {second instant past the end} -body {
+    recovery_tau [sampled $kick_times {kicked $t 40e-9}] 1e-6 1.05e-6
+} -returnCodes error -result "recovery_tau: second instant 1.06e-6 s is not before the end 1.05e-6 s"
+
+test tau-2.8 {instants out of order} -body {
+    recovery_tau [sampled $kick_times {kicked $t 40e-9}] 1e-6 2e-6 60e-9 20e-9
+} -returnCodes error -result "recovery_tau: instants 6e-8 s and 2e-8 s after closing do not follow each other after 0"
+
+test tau-2.9 {garbled slope} -body {
+    recovery_tau [sampled $kick_times {kicked $t 40e-9}] 1e-6 2e-6 20e-9 60e-9 fast
+} -returnCodes error -result "recovery_tau: slope 'fast' is not a number"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -325,9 +325,9 @@ module matramp_ctrl_tb;
             end
             if (held_prev) begin
                 if (request)
-                    check(search_started && reset && !stop, "RECAL not served at the stop");
+                    check(search_started && reset, "RECAL not served at the stop");
                 else if (run_s) begin
-                    check(reset && !stop && cal_done, "next full ramp not started after the stop");
+                    check(reset && cal_done, "next full ramp not started after the stop");
                     in_full_reset = 1'b1;
                 end else
                     check(!reset && stop, "output not held while RUN is low");
@@ -347,7 +347,9 @@ module matramp_ctrl_tb;
             // reset phase
             if (reset) begin
                 reset_run = reset_rose ? 1 : reset_run + 1;
-                check(!stop && !tapsel && !ramp_valid, "STOP, TAPSEL or RAMP_VALID high in reset");
+                check(!tapsel && !ramp_valid, "TAPSEL or RAMP_VALID high in reset");
+                check(!stop || (reset_run == 1 && held_prev),
+                      $sformatf("STOP high in reset clock %0d", reset_run));
                 if (!cal_done)
                     check(cmpen === (reset_run >= 6),
                           $sformatf("CMPEN %b in reset clock %0d", cmpen, reset_run));

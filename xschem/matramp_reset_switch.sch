@@ -234,19 +234,3 @@ N 660 -200 680 -200 {lab=VDD}
 C {devices/lab_pin.sym} 680 -200 0 1 {name=l46 sig_type=std_logic lab=VDD}
 T {holds mid at vg while open,
 so the sum side sees no voltage} 560 -320 0 0 0.25 0.25 {}
-C {devices/capa.sym} 900 0 0 0 {name=Cw_rstb
-m=1
-value=2f
-lvs_ignore=open}
-N 900 -30 900 -50 {lab=rstb}
-C {devices/lab_pin.sym} 900 -50 0 0 {name=l47 sig_type=std_logic lab=rstb}
-N 900 30 900 50 {lab=VSS}
-C {devices/lab_pin.sym} 900 50 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1020 0 0 0 {name=Cw_rsth
-m=1
-value=2f
-lvs_ignore=open}
-N 1020 -30 1020 -50 {lab=rsth}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l49 sig_type=std_logic lab=rsth}
-N 1020 30 1020 50 {lab=VSS}
-C {devices/lab_pin.sym} 1020 50 0 0 {name=l50 sig_type=std_logic lab=VSS}

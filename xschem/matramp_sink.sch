@@ -15,26 +15,26 @@ C {ipin.sym} -600 -390 0 0 {name=p8 lab=TRIM1}
 C {ipin.sym} -600 -360 0 0 {name=p9 lab=TRIM0}
 C {iopin.sym} -600 -330 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -600 -300 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCF L=4 W=200 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCF[99:1] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=tailf}
+C {lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=tailf[99:1]}
 C {lab_pin.sym} 20 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {cascode of the fixed units} 60 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MLF[99:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=tailf}
+T {one cascode over each unit} 60 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MLF[99:1] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l16 sig_type=std_logic lab=tailf[99:1]}
 C {lab_pin.sym} -20 200 0 0 {name=l17 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 230 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {unit 2/4 in weak inversion, sigma 3 percent a unit} 60 240 0 0 0.25 0.25 {}
 T {equal unit instances throughout: the kit model gives one and two finger devices a different current per finger} -100 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC5 L=4 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC5[31:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l20 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 280 0 0 0 {name=l21 sig_type=std_logic lab=gate5}
-C {lab_pin.sym} 320 30 0 1 {name=l22 sig_type=std_logic lab=tail5}
+C {lab_pin.sym} 320 30 0 1 {name=l22 sig_type=std_logic lab=tail5[31:0]}
 C {lab_pin.sym} 320 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=ML5[31:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l24 sig_type=std_logic lab=tail5}
+C {lab_pin.sym} 320 170 0 1 {name=l24 sig_type=std_logic lab=tail5[31:0]}
 C {lab_pin.sym} 280 200 0 0 {name=l25 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 320 230 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l27 sig_type=std_logic lab=VSS}
@@ -68,13 +68,13 @@ C {lab_pin.sym} 440 -480 0 1 {name=l48 sig_type=std_logic lab=on5}
 C {lab_pin.sym} 400 -450 0 0 {name=l49 sig_type=std_logic lab=off5}
 C {lab_pin.sym} 440 -420 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -450 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MC4 L=4 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MC4[15:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l52 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 580 0 0 0 {name=l53 sig_type=std_logic lab=gate4}
-C {lab_pin.sym} 620 30 0 1 {name=l54 sig_type=std_logic lab=tail4}
+C {lab_pin.sym} 620 30 0 1 {name=l54 sig_type=std_logic lab=tail4[15:0]}
 C {lab_pin.sym} 620 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=ML4[15:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l56 sig_type=std_logic lab=tail4}
+C {lab_pin.sym} 620 170 0 1 {name=l56 sig_type=std_logic lab=tail4[15:0]}
 C {lab_pin.sym} 580 200 0 0 {name=l57 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 620 230 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -108,13 +108,13 @@ C {lab_pin.sym} 740 -480 0 1 {name=l80 sig_type=std_logic lab=on4}
 C {lab_pin.sym} 700 -450 0 0 {name=l81 sig_type=std_logic lab=off4}
 C {lab_pin.sym} 740 -420 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 -450 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MC3 L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MC3[7:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l84 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 880 0 0 0 {name=l85 sig_type=std_logic lab=gate3}
-C {lab_pin.sym} 920 30 0 1 {name=l86 sig_type=std_logic lab=tail3}
+C {lab_pin.sym} 920 30 0 1 {name=l86 sig_type=std_logic lab=tail3[7:0]}
 C {lab_pin.sym} 920 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=ML3[7:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l88 sig_type=std_logic lab=tail3}
+C {lab_pin.sym} 920 170 0 1 {name=l88 sig_type=std_logic lab=tail3[7:0]}
 C {lab_pin.sym} 880 200 0 0 {name=l89 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 920 230 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l91 sig_type=std_logic lab=VSS}
@@ -148,13 +148,13 @@ C {lab_pin.sym} 1040 -480 0 1 {name=l112 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1000 -450 0 0 {name=l113 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 1040 -420 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 -450 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MC2 L=4 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MC2[3:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l116 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l117 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 1220 30 0 1 {name=l118 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1220 30 0 1 {name=l118 sig_type=std_logic lab=tail2[3:0]}
 C {lab_pin.sym} 1220 0 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=ML2[3:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l120 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1220 170 0 1 {name=l120 sig_type=std_logic lab=tail2[3:0]}
 C {lab_pin.sym} 1180 200 0 0 {name=l121 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1220 230 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l123 sig_type=std_logic lab=VSS}
@@ -188,13 +188,13 @@ C {lab_pin.sym} 1340 -480 0 1 {name=l144 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 1300 -450 0 0 {name=l145 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 1340 -420 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1340 -450 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MC1 L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MC1[1:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l148 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 0 0 0 {name=l149 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 1520 30 0 1 {name=l150 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 1520 30 0 1 {name=l150 sig_type=std_logic lab=tail1[1:0]}
 C {lab_pin.sym} 1520 0 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=ML1[1:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l152 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 1520 170 0 1 {name=l152 sig_type=std_logic lab=tail1[1:0]}
 C {lab_pin.sym} 1480 200 0 0 {name=l153 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1520 230 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l155 sig_type=std_logic lab=VSS}
@@ -269,12 +269,14 @@ C {lab_pin.sym} 1900 -450 0 0 {name=l209 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 1940 -420 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 -450 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {an off group has its cascode gate at vss} 300 -320 0 0 0.25 0.25 {}
-C {capa.sym} 2200 0 0 0 {name=Cw_out m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 2200 -30 0 1 {name=l212 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2200 30 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {capa.sym} 2200 200 0 0 {name=Cw_nbias m=1 value=30f lvs_ignore=open}
-C {lab_pin.sym} 2200 170 0 1 {name=l214 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 2200 230 0 1 {name=l215 sig_type=std_logic lab=VSS}
-C {capa.sym} 2200 -250 0 0 {name=Cw_ncas m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 2200 -280 0 1 {name=l216 sig_type=std_logic lab=NCAS}
-C {lab_pin.sym} 2200 -220 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=MCF0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 1 {name=l212 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -320 0 0 0 {name=l213 sig_type=std_logic lab=NCAS}
+C {lab_pin.sym} -280 30 0 1 {name=l214 sig_type=std_logic lab=tailf}
+C {lab_pin.sym} -280 0 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MLF0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 170 0 1 {name=l216 sig_type=std_logic lab=tailf}
+C {lab_pin.sym} -320 200 0 0 {name=l217 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} -280 230 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -280 200 0 1 {name=l219 sig_type=std_logic lab=VSS}
+T {unit 0 keeps the probe name tailf} -360 240 0 0 0.25 0.25 {}

@@ -6,6 +6,8 @@ S {}
 E {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=SINK}
 C {iopin.sym} -600 -470 0 0 {name=p2 lab=SUM}
+C {iopin.sym} -600 -290 0 0 {name=p8 lab=DUMP}
+C {ipin.sym} -600 -260 0 0 {name=p9 lab=SENSE}
 C {ipin.sym} -600 -440 0 0 {name=p3 lab=VG}
 C {ipin.sym} -600 -410 0 0 {name=p4 lab=STOP}
 C {ipin.sym} -600 -380 0 0 {name=p5 lab=PBIAS}
@@ -45,10 +47,10 @@ C {lab_pin.sym} 120 150 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 350 0 0 0 {name=MSN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 370 -30 0 1 {name=l32 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 330 0 0 0 {name=l33 sig_type=std_logic lab=stop_p}
-C {lab_pin.sym} 370 30 0 1 {name=l34 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 370 30 0 1 {name=l34 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 370 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 350 150 0 0 {name=MSP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 370 120 0 1 {name=l36 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 370 120 0 1 {name=l36 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 330 150 0 0 {name=l37 sig_type=std_logic lab=stop_n}
 C {lab_pin.sym} 370 180 0 1 {name=l38 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 370 150 0 1 {name=l39 sig_type=std_logic lab=VDD}
@@ -66,8 +68,8 @@ C {lab_pin.sym} 620 -100 0 1 {name=l47 sig_type=std_logic lab=tail}
 T {lvt pair: the standard pfet leaves the tail no headroom at 0.4 V in} 660 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l48 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 780 -100 0 0 {name=l49 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 820 -70 0 1 {name=l50 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 780 -100 0 0 {name=l49 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 820 -70 0 1 {name=l50 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 820 -100 0 1 {name=l51 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l52 sig_type=std_logic lab=mirror}
@@ -75,8 +77,10 @@ C {lab_pin.sym} 580 100 0 0 {name=l53 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 620 130 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l56 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 820 70 0 1 {name=l56 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 780 100 0 0 {name=l57 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 820 130 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 100 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {the follower sources the 200 nA of a stopped sink} 600 220 0 0 0.25 0.25 {}
+T {the follower sources the 200 nA of a stopped sink.
+sense is tied to dump one level up, where
+the stability bench breaks the loop} 600 220 0 0 0.25 0.25 {}

@@ -19,6 +19,12 @@ T {SINK} -115 -56 0 0 0.2 0.2 {}
 B 5 137.5 -52.5 142.5 -47.5 {name=SUM dir=inout}
 L 4 120 -50 140 -50 {}
 T {SUM} 115 -56 0 1 0.2 0.2 {}
+B 5 137.5 -32.5 142.5 -27.5 {name=DUMP dir=inout}
+L 4 120 -30 140 -30 {}
+T {DUMP} 115 -36 0 1 0.2 0.2 {}
+B 5 137.5 -12.5 142.5 -7.5 {name=SENSE dir=in}
+L 4 120 -10 140 -10 {}
+T {SENSE} 115 -16 0 1 0.2 0.2 {}
 B 5 -142.5 -32.5 -137.5 -27.5 {name=VG dir=in}
 L 4 -140 -30 -120 -30 {}
 T {VG} -115 -36 0 0 0.2 0.2 {}
