@@ -29,7 +29,9 @@ proc bench::deck {name title body} {
     puts $out ".include [bench::env SIGNOFF_NETLIST]"
     puts $out ".include [file join $root spice matramp_integrator.spice]"
     puts $out ".include [file join $root spice matramp_analog.spice]"
-    puts $out ".options num_threads=1 reltol=1e-4"
+    # klu takes about a third off a transient of the whole block; it breaks
+    # .noise, which no command bench runs
+    puts $out ".options num_threads=1 reltol=1e-4 klu"
     puts $out $body
     puts $out ".end"
     close $out

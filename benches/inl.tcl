@@ -3,7 +3,7 @@ namespace import ::matramp::measure::*
 
 set trim [bench::trimmed]
 set code [dict get $trim code]
-set sequence [bench::ramp_sequence [dict get $trim slope]]
+set sequence [bench::ramp_sequence [dict get $trim slope] 0 0]
 
 # the accuracy check reruns with half the step and a tenth of reltol
 set step 20n

@@ -5,7 +5,10 @@ set trim [bench::trimmed]
 set code [dict get $trim code]
 set slope [dict get $trim slope]
 
-# a trial-like ramp to 1.40 V on tap 23, then the reset that returns tapsel
+# a trial-like ramp to 1.40 V on tap 23, then the reset that returns tapsel.
+# The comparator is clocked only in the last 2 us before the reset, which is
+# all that its state at the reset depends on, and the coarser step of the ramp
+# halves the run.
 set release 4.25e-6
 set tap [bench::clock_edge [expr {$release + 0.05 / $slope + 1.0e-6}]]
 set reset [bench::clock_edge [expr {$release + 1.0 / $slope}]]
@@ -14,13 +17,13 @@ set stimulus [string cat \
     [bench::digital rst rst [list {0 1} [list $release 0] [list $reset 1]]] \
     [bench::digital stop stop {{0 0}}] \
     [bench::digital tapsel tapsel [list {0 0} [list $tap 1] [list $reset 0]]] \
-    [bench::digital cmpen cmpen [list {0 0} {2.75e-6 1} [list $reset 0]]]]
+    [bench::digital cmpen cmpen [list {0 0} [list [expr {$reset - 2.0e-6}] 1] [list $reset 0]]]]
 
 bench::deck settle "matramp reset settling after a trial ramp" [string cat \
     [bench::drivers] [bench::sources] [bench::clock clk] [bench::trim_inputs $code] $stimulus [bench::dut] \
     [string map [list @END@ $end] {
 .save v(out)
-.tran 2n @END@ 0 10n
+.tran 2n @END@ 0 50n
 .control
 run
 wrdata settle_out.txt v(out)

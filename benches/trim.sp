@@ -2,7 +2,6 @@ matramp short ramps at the lowest and highest trim codes
 .options num_threads=1
 .csparam vddc = {vdd}
 .include spice/matramp_integrator.spice
-.include spice/matramp_analog.spice
 
 vdd vdd 0 {vdd}
 vref vref_source 0 {vref}
@@ -10,8 +9,15 @@ rref vref_source vref 100
 iref 0 ibias {ibias}
 rbias ibias 0 1g
 
-vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
-rclk clk_source clk 500
+* the comparator is idle on these ramps, so the integrator is built without it
+xbias ibias nbias ncas pbias vdd 0 matramp_bias
+xladder vref 0 cref vg vdd 0 matramp_ladder
+xintegrator core vg nbias ncas pbias trim5 trim4 trim3 trim2 trim1 trim0 rst 0 vdd 0 matramp_integrator
+xoutput core out 0 matramp_output
+cw_core core 0 30f
+cw_out out 0 30f
+cload out 0 2p
+
 vrst rst_source 0 pwl(0 {vdd} 4.255u {vdd} 4.257u 0)
 rrst rst_source rst 1k
 vtrim trim_source 0 0
@@ -22,17 +28,14 @@ rt2 trim_source trim2 1k
 rt1 trim_source trim1 1k
 rt0 trim_source trim0 1k
 
-xdut out vref ibias clk trim5 trim4 trim3 trim2 trim1 trim0 rst 0 0 0 cmp vdd 0 matramp_analog
-ccmp cmp 0 5f
-cload out 0 2p
-
+* the slowest code reaches 0.75 V about 32 us in at ss_cold
 .save v(out)
-.tran 5n 36u 0 20n
+.tran 10n 38u 0 50n
 .control
 run
 wrdata trim_code0.txt v(out)
 alter vtrim dc = $&vddc
-run
+tran 10n 24u 0 50n
 wrdata trim_code63.txt v(out)
 .endc
 .end

@@ -162,3 +162,125 @@ was checked with the shortest run that shows it, and each held for the plan.
        4.4 pF filter. The return to tap 9 now moves vg by about 70 uV.
      - ladder bench (vg step on a tap return), settle bench and inl bench,
        both of which start after a trial-like ramp whose reset returns tapsel.
+
+Review of the first version
+---------------------------
+
+The first version on transistors was read cell by cell and bench by bench, and
+each point below was shown with a single bench at one corner or a whole run.
+The plan was changed for each, as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The ADC's 2 pF sampler, cleared to VSS and connected for 250 ns every
+       833 ns, took its charge straight from the op-amp output. OUT fell by
+       about 0.85 V, the summing node went below ground, charge was lost at
+       every sample, and INL at the sampling instants read 17.6 mV at tt and
+       46.4 mV at ss_cold.
+     - serious
+     - matramp_output (Riso and Cres) between the core node and OUT, with Cf,
+       the reset switch and the comparator on core. The op-amp became a
+       folded-cascode first stage with a class-AB output (see R20, R21). A
+       bootstrapped sampler switch under 1 kOhm at every corner models the
+       ADC in the bench.
+     - inl_sampled bench and its project rows at every corner.
+   * - R13
+     - decision_ok compared the logic's bit 0 with the logic's own count, so a
+       stale decision (a count of 2, CAL_FAULT high) still read 1, and the
+       span was taken between reset edges.
+     - serious
+     - decision_ok needs CAL_DONE, no CAL_FAULT, a verify count of 69 to 71,
+       bit 0 kept exactly when the trial count is 70 or more, and a trial
+       count within one of the clock edges counted between the two tap
+       crossings of core. The span is taken while RAMP_VALID is high.
+     - tcltest cases of decision_check and count_edges; function rows (top
+       bench).
+   * - R14
+     - The sink's mirror chain was built from single devices, so every code
+       moved together by sigma 3.5% and code 63 covered slow-cold parts by
+       2.5 sigma. Mismatch was sampled at tt only.
+     - serious
+     - The chain is built from repeated units (four NMOS units at 200 nA, eight
+       long PMOS units a side, a 127-unit replica), which brings the sink's
+       sigma at code 32 from 2.8% to 1.1% in 40 mismatch samples at tt. The
+       replica count centres the range over the corners.
+     - trim_reaches_* rows with 10 samples at every corner, and the project's
+       3 sigma rows on the same figures.
+   * - R15
+     - The INL figure of 33 uV at tt measured a release transient, not a bow.
+       At release the reset switch's middle node was parked on vg, and the
+       switch's charge went into the vg filter.
+     - minor
+     - The middle node is parked on the dump follower's output, so the kick
+       never reaches vg.
+     - inl at every corner.
+   * - R16
+     - Noise was estimated nowhere. The bias chain's noise reached the sink
+       unfiltered and the op-amp's input pair was in strong inversion.
+     - serious
+     - A noise bench of .noise estimates: the sink's random walk at 50 us and
+       the rms at OUT. The input pair is now in weak inversion and the chain is
+       averaged over more units. No low-pass filter on nbias has been added,
+       and both estimates still miss their stretch rows.
+     - noise bench, stretch rows noise_walk and noise_out.
+   * - R17, R23
+     - CI timed out under load; top, psrr and inl_sampled took 12 to 20
+       minutes a corner.
+     - serious
+     - psrr runs its two frequencies side by side, each against a smooth fit
+       of its own ramp. The trim bench builds the integrator without the idle
+       comparator. Each bench's CPU time is kept in a table.
+     - doc/cpu_time.rst from one whole run; .ci/run's wall time.
+   * - R18
+     - The dump follower had no stability row.
+     - minor
+     - Its inverting input is a port (SENSE), tied to DUMP one level up, and
+       the stability bench breaks that tie for Tian's probe.
+     - stability_follower row.
+   * - R19
+     - The model's agreement was bound at 2.5%.
+     - minor
+     - The locked row binds it at 1%.
+     - model_agreement row.
+   * - R20
+     - A refill of the sampler needs V Cs / tau, about 80 to 95 uA at 1.40 V
+       for tau near 30 ns, which no 60 uA stage supplies.
+     - serious
+     - Class-AB output in lvt with a floating control pair. Its quiescent
+       current alone could not keep the summing node above 0.35 V: the first
+       core dips of 70 to 90 mV took sum to 0.32 V. A 10 pF MIM from sum to VSS
+       (matramp_sum_cap) halves what a kick on core does to sum, and the loop's
+       unity-gain frequency was raised to 6 to 15 MHz so that the deficit has
+       decayed by the end of the acquisition.
+     - inl_sampled rows on inl_uv, sum_min_v and tau_ns at every corner.
+   * - R21
+     - A floating class-AB source of standard devices does not fit under
+       1.62 V at ss and -40 C.
+     - serious
+     - Output PMOS, its replica and the floating PMOS in pfet_01v8_lvt, the
+       output NMOS in nfet_01v8_lvt. At ff and 125 C the lvt PMOS gate sits
+       only about 0.15 V under VDD, so its pull-up is a wide, low-Vdsat
+       device.
+     - psrr and top benches at ss_cold; the crossing runs.
+   * - R22
+     - The verify window is wider than one trim step, so an inverted decision
+       or the old N > 70 rule still ended with CAL_DONE and no fault.
+     - serious
+     - As R13: bit 0 must agree with the count and the count with the
+       waveform.
+     - tcltest cases of decision_check; function rows.
+   * - R24
+     - A sampling kick one clock after a tap crossing would delay a trial
+       count by a clock.
+     - serious
+     - The ADC samples only while RAMP_VALID is high. The top bench runs
+       without a sampler.
+     - Interface table of the datasheet; top bench.

@@ -53,18 +53,19 @@ C {lab_pin.sym} 920 -280 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -250 0 0 {name=l32 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 920 -220 0 1 {name=l33 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 920 -250 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=MNRC L=4 W=264 nf=132 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 0 0 0 {name=MNRC L=4 W=254 nf=127 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -30 0 1 {name=l35 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 630 0 0 0 {name=l36 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 670 30 0 1 {name=l37 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 670 0 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {cascode as in the sink} 710 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 200 0 0 {name=MNR[131:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 200 0 0 {name=MNR[126:0] L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 170 0 1 {name=l39 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 630 200 0 0 {name=l40 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 670 230 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 200 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {132 sink units at 200 nA give 1.52 nA a unit} 710 240 0 0 0.25 0.25 {}
+T {127 sink units at 200 nA give 1.57 nA a unit,
+which centres the trim range over the corners} 710 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNC L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l43 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 880 0 0 0 {name=l44 sig_type=std_logic lab=NCAS}

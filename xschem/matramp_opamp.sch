@@ -176,25 +176,14 @@ C {devices/lab_pin.sym} 2220 -270 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l119 sig_type=std_logic lab=VSS}
 T {one unit of mn} 2260 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2600 -700 0 0 {name=RZ
-L=10
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2600 -730 0 0 {name=l120 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2600 -670 0 0 {name=l121 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2580 -700 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -560 0 0 {name=CC model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -560 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -590 0 0 {name=l123 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2600 -530 0 0 {name=l124 sig_type=std_logic lab=OUT}
-T {miller caps to both output gates, so\nthat the pmos answers a sampling kick\nat once, not through the floating pair} 2660 -580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -700 0 0 {name=RZP
-L=1
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2900 -730 0 0 {name=l125 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 2900 -670 0 0 {name=l126 sig_type=std_logic lab=czp}
-C {devices/lab_pin.sym} 2880 -700 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -560 0 0 {name=CCP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2900 -590 0 0 {name=l128 sig_type=std_logic lab=czp}
-C {devices/lab_pin.sym} 2900 -530 0 0 {name=l129 sig_type=std_logic lab=OUT}
+T {miller cap on the nmos side only. one on pg\nalso sped up the kick response, but pg follows\nvdd, and the cap put 5 mV of a 1 mhz supply\nsine on core} 2660 -580 0 0 0.25 0.25 {}
