@@ -8,7 +8,7 @@ CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap matramp_sum_cap mat
          matramp_reset_switch matramp_stop_switch matramp_ladder matramp_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout figures test test-measure test-logic signoff clean
+.PHONY: all netlists logic layout figures crossings cpu-times results test test-measure test-logic signoff clean
 
 all: netlists logic layout
 
@@ -69,15 +69,46 @@ test-logic: logic $(LOGIC)/matramp_ctrl_tb.vvp $(LOGIC)/ctrl_cosim.sp
 test-measure:
 	tclsh tests/measure.test
 
-# whole sign-off: only SIGNOFF PASS is signed off, and OPEN means that all that
-# failed stands in signoff/pending
+# whole sign-off of every configuration, the drawn cells first and the whole
+# block last, so that the last line is the block's verdict. Only SIGNOFF PASS is
+# signed off, and OPEN means that all that failed stands in signoff/pending.
+CONFIGS := $(filter-out signoff/matramp.toml,$(sort $(wildcard signoff/*.toml))) signoff/matramp.toml
+CONFIGS := $(filter-out signoff/matramp.limits.toml,$(CONFIGS))
+
 signoff: all
 	@mkdir -p $(BUILD)
-	@start=$$(date +%s); \
-	signoff run signoff/matramp.toml 2>&1 | tee $(BUILD)/signoff-run.log; \
-	status=$${PIPESTATUS[0]}; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
-	test $$status -eq 0 && tail -n 1 $(BUILD)/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run $$config 2>&1 | tee $(BUILD)/signoff-$$name.log; \
+	  result=$${PIPESTATUS[0]}; \
+	  echo "signoff run $$name wall time: $$(( $$(date +%s) - start )) s"; \
+	  tail -n 1 $(BUILD)/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || result=1; \
+	  test $$result -eq 0 || status=1; \
+	done; \
+	tail -n 1 $(BUILD)/signoff-matramp.log; exit $$status
+
+# block benches at the crossings of the ranges, outside CI; the table in
+# doc/crossings.rst is written from the run, misses included
+crossings: all
+	@mkdir -p $(BUILD)
+	signoff run crossings/matramp_crossings.toml 2>&1 | tee $(BUILD)/crossings.log; \
+	tail -n 1 $(BUILD)/crossings.log | grep -Eq '^SIGNOFF' || exit 1
+	tclsh doc/results.tcl crossings
+
+# pictures of the drawn cells for the datasheet
+figures: layout
+	@for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); \
+	  $(PYTHON_EXE) layout/snapshot.py $$gds doc/figures/$$cell.png || exit 1; \
+	done
+
+# CPU time of each bench at each corner, written to doc/cpu_time.rst
+cpu-times: all
+	tclsh doc/cpu_times.tcl $(or $(PARALLEL),2)
+
+# results table of the README from the last whole run of the block
+results:
+	tclsh doc/results.tcl readme
 
 test: all test-measure test-logic signoff
 

@@ -27,7 +27,12 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
     append inputs "vtin$bit tin$bit 0 $level\n"
 }
 
+# A trial ramp moves 10 mV a clock, so the comparator's decisions need far less
+# than the 1e-4 that its own threshold bench needs; 1e-3 gives the same counts
+# and decisions at less than half the run time, and decision_ok would catch a
+# false decision against the crossings of core.
 bench::deck top "matramp whole circuit with its control logic" [string map [list @LOGIC@ $logic @SOURCES@ [bench::sources] @INPUTS@ $inputs @VDD@ $vdd] {
+.options reltol=1e-3
 @LOGIC@
 @SOURCES@
 * clock and the tester's inputs

@@ -143,14 +143,9 @@ was checked with the shortest run that shows it, and each held for the plan.
        samples takes from OUT, the dip that Cf carries to the summing node,
        and the slow recovery of OUT within the acquisition.
      - serious
-     - Not fixed. The inl_sampled bench switches 2 pF onto OUT through a kit
-       transmission gate for 250 ns every 830 ns and clears it to VSS between
-       acquisitions. It reads 17.6 mV of INL at tt and 46.4 mV at ss_cold
-       against 120 uV, because OUT has not settled when the acquisition ends
-       (see the note on the ramp error at the sampling instants). The start voltage
-       and acquisition time must be agreed with the ADC, and the output stage
-       (or a buffer on the ADC side) sized for them.
-     - inl_sampled bench and its row, which stands in signoff/pending.
+     - Fixed as R12 below: Riso and Cres between core and OUT, a class-AB
+       op-amp, a sum capacitor, and a bootstrapped sampler in the bench.
+     - inl_sampled bench and its rows at every corner.
    * - S3
      - With vg taken from tap 8 through the 1 us filter, returning cref from
        1.15 V to tap 9 at the start of reset puts about 0.7 pC into the ladder,

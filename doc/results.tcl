@@ -1,13 +1,30 @@
-# writes the results table of README.md from the whole signoff run
-# usage: tclsh doc/results.tcl ?run folder? ?readme?
+# writes a results table from a whole signoff run into a document, between
+# its markers: the block's run into README.md, or the crossing run into
+# doc/crossings.rst
+# usage: tclsh doc/results.tcl ?readme|crossings?
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff matramp spec]}]
-set readme [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root README.md]}]
-set corners {tt ss_cold ff_hot}
-set begin "<!-- results table: written by doc/results.tcl from the whole signoff run -->"
-set end "<!-- end of results table -->"
+set target [expr {[llength $argv] ? [lindex $argv 0] : "readme"}]
+switch -- $target {
+    readme {
+        set run [file join $root build signoff matramp spec]
+        set document [file join $root README.md]
+        set configs {signoff/matramp.limits.toml signoff/matramp.toml}
+        set corners {tt ss_cold ff_hot}
+    }
+    crossings {
+        set run [file join $root build signoff matramp_crossings spec]
+        set document [file join $root doc crossings.rst]
+        set configs {crossings/matramp_crossings.toml}
+        set corners {ss_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
+    }
+    default {
+        error "results: no table '$target', only readme and crossings"
+    }
+}
+set begin "results table: written by doc/results.tcl from the whole signoff run"
+set end "end of results table"
 
 proc slurp {path} {
     if {![file exists $path]} {
@@ -21,7 +38,7 @@ proc slurp {path} {
 
 # names and descriptions of the rows, from the configuration and its limits
 set about {}
-foreach config {signoff/matramp.limits.toml signoff/matramp.toml} {
+foreach config $configs {
     set name ""
     foreach line [split [slurp [file join $root $config]] \n] {
         if {[regexp {^\[\[spec\]\]} $line]} {
@@ -77,6 +94,9 @@ foreach line [lrange $lines 1 end] {
 
 set table [list "| row | limit | [join $corners { | }] | from | status |" \
     "|---|---|[string repeat ---| [llength $corners]]---|---|"]
+if {$target eq "crossings"} {
+    set table [list "" ".. csv-table::" "   :header: row, limit, [join $corners {, }], from, status" ""]
+}
 dict for {name row} $rows {
     set cells {}
     set netlists {}
@@ -90,18 +110,29 @@ dict for {name row} $rows {
         }
     }
     set unit [dict get $row unit]
-    lappend table "| $name | [dict get $row limit] $unit | [join $cells { | }] | [join [lsort -unique $netlists] {, }] | [dict get $row status] |"
+    set fields [list $name "[dict get $row limit] $unit" {*}$cells [join [lsort -unique $netlists] { and }] [dict get $row status]]
+    if {$target eq "crossings"} {
+        lappend table "   [join [lmap field $fields {string cat \" [string map {\" '} $field] \"}] {, }]"
+    } else {
+        lappend table "| [join $fields { | }] |"
+    }
+}
+
+if {$target eq "crossings"} {
+    lappend table ""
 }
 
 # the table replaces the one between the markers
-set text [slurp $readme]
+set text [slurp $document]
 set first [string first $begin $text]
 set last [string first $end $text]
 if {$first < 0 || $last < $first} {
-    error "results: $readme has no results markers"
+    error "results: $document has no results markers"
 }
-set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-    [join $table \n] \n [string range $text $last end]]
-set channel [open $readme w]
+set first [expr {[string first \n $text $first] + 1}]
+set last [string last \n $text $last]
+set text [string cat [string range $text 0 [expr {$first - 1}]] \
+    [join $table \n] \n [string range $text $last+1 end]]
+set channel [open $document w]
 puts -nonewline $channel $text
 close $channel

@@ -1,7 +1,7 @@
 drc off
 load matramp_opamp
 
-# compensation, still being tuned: MIM sides and nulling resistor lengths, in
+# compensation: MIM sides and nulling resistor lengths, in
 # um; a CCP side of 0 leaves CCP and RZP out
 set cc_side 26
 set ccp_side 0

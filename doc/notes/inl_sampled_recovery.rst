@@ -31,3 +31,8 @@ without overshoot, or a start voltage and acquisition time that the ADC can
 offer. The second is to be agreed with the ADC, so the row stays open and
 stands in signoff/pending with these figures. No circuit change has been tried
 on this row yet.
+
+That bench and its figures belong to the first version. The output network,
+the class-AB op-amp and the sum capacitor that followed, with each attempt and
+its figures, are in the note on sampling kicks and the summing node; the bench
+now drives a bootstrapped sampler.

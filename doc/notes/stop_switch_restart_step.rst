@@ -18,3 +18,14 @@ signoff/pending. No fix has been tried yet.
 The same runs show no overshoot of the dump node on the 10 mV step at any of
 the three corners, and a follower current of 2.01 uA at tt, 1.92 uA at ss_cold
 and 2.23 uA at ff_hot, against the plan's 2 uA.
+
+The logic now lowers STOP one clock after RESET rises, so that the sink node
+rejoins sum through a closed reset switch, which absorbs the difference. The
+reworked stop_switch bench runs a ramp, a stop of a few microseconds, that reset
+and the next ramp, against a second integrator in the same deck that never
+stops. Three microseconds after the release, core differs by -2.8 uV at tt,
+-3.1 uV at ss_cold and -20.2 uV at ff_hot (signoff sim, drawn stop switch and
+reset switch). The ff_hot figure is 0.2 uV over the plan's 20 uV. It is a fixed
+offset of the start level, which the specification leaves untrimmed, and it
+stays listed as a budget miss. The follower draws 2.02, 1.93 and 2.23 uA, within
+its 2.5 uA.

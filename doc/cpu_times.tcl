@@ -1,0 +1,135 @@
+# writes doc/cpu_time.rst: the CPU time of one run of each bench of the block's
+# configuration at each corner, with as many runs as the whole signoff run makes
+# usage: tclsh doc/cpu_times.tcl ?parallel runs?
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set parallel [expr {[llength $argv] ? [lindex $argv 0] : 2}]
+set config signoff/matramp.toml
+set corners {tt ss_cold ff_hot}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# benches, and the rows that use them with their samples and corners
+set benches {}
+set runs {}
+foreach file [list signoff/matramp.limits.toml $config] {
+    set section ""
+    set fields {}
+    foreach line [concat [split [slurp $file] \n] {[[end]]}] {
+        if {[regexp {^\[\[(\w+)\]\]} $line -> next]} {
+            if {$section eq "bench"} {
+                lappend benches [dict get $fields name]
+            } elseif {$section eq "spec"} {
+                set bench [lindex [split [dict get $fields figure] .] 0]
+                set samples [expr {[dict exists $fields samples] ? [dict get $fields samples] : 1}]
+                set where [expr {[dict exists $fields corners] ? [dict get $fields corners] : $corners}]
+                foreach corner $corners {
+                    set count [expr {$corner in $where ? $samples : 1}]
+                    if {![dict exists $runs $bench $corner] || [dict get $runs $bench $corner] < $count} {
+                        dict set runs $bench $corner $count
+                    }
+                }
+            }
+            set section $next
+            set fields {}
+        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            set value [string trim $value]
+            if {[regexp {^"(.*)"$} $value -> text]} {
+                set value $text
+            } elseif {[regexp {^\[(.*)\]$} $value -> list]} {
+                set value [lmap item [split $list ,] {string trim $item " \""}]
+            }
+            dict set fields $key $value
+        }
+    }
+}
+
+# one run of each bench at each corner, a few side by side; user and system
+# time of the whole run, its ngspice processes included
+set queue {}
+foreach bench $benches {
+    foreach corner $corners {
+        lappend queue [list $bench $corner]
+    }
+}
+set running {}
+set seconds {}
+set failures {}
+proc start {job} {
+    global root running
+    lassign $job bench corner
+    set out [file join $root build cpu ${bench}_$corner]
+    file delete -force $out
+    set log [file join $root build cpu ${bench}_$corner.log]
+    set channel [open "|/usr/bin/time -f {cpu %U %S} signoff sim signoff/matramp.toml $bench --corner $corner --samples 0 --out $out 2>@1 > $log" r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [list $job $log]
+}
+file mkdir [file join $root build cpu]
+while {[llength $queue] || [dict size $running]} {
+    while {[llength $queue] && [dict size $running] < $parallel} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    after 2000
+    dict for {channel entry} $running {
+        if {![eof $channel]} {
+            append buffer($channel) [read $channel]
+            if {![eof $channel]} {
+                continue
+            }
+        }
+        append buffer($channel) [read $channel]
+        lassign $entry job log
+        set failed [catch {close $channel}]
+        dict unset running $channel
+        if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $buffer($channel) -> user system]} {
+            error "cpu_times: no time printed for $job"
+        }
+        dict set seconds {*}$job [expr {$user + $system}]
+        if {$failed} {
+            lappend failures "[join $job { at }]"
+        }
+    }
+}
+
+# the table
+set lines {}
+lappend lines "CPU time of the benches" "=======================" ""
+lappend lines "Written by doc/cpu_times.tcl (make cpu-times), which runs each bench of" \
+    "signoff/matramp.toml once at each corner with signoff sim and reads the user and" \
+    "system time of each run. A row's mismatch samples repeat its bench, so the" \
+    "whole signoff run spends the time of one run times the runs column. The" \
+    "longest single run must stay under 10 minutes of one idle core and the whole" \
+    "run under 150 CPU minutes." ""
+lappend lines ".. csv-table::" "   :header: bench, [join $corners {, }], runs, whole run (min)" ""
+set total 0.0
+foreach bench $benches {
+    set cells {}
+    set spent 0.0
+    set counts {}
+    foreach corner $corners {
+        set time [dict get $seconds $bench $corner]
+        set count [expr {[dict exists $runs $bench $corner] ? [dict get $runs $bench $corner] : 0}]
+        lappend cells [format "%.0f s" $time]
+        lappend counts $count
+        set spent [expr {$spent + $time * $count}]
+    }
+    set total [expr {$total + $spent}]
+    lappend lines "   $bench, [join $cells {, }], [join $counts { / }], [format %.1f [expr {$spent / 60}]]"
+}
+lappend lines "" "The benches that no row uses (runs 0) are not run by the whole signoff run." \
+    "Their time is given for the crossing runs. The whole run comes to [format %.0f [expr {$total / 60}]] CPU minutes."
+if {[llength $failures]} {
+    lappend lines "" "These runs exited non-zero, because a row missed or the run failed (their logs" \
+        "are in build/cpu): [join $failures {, }]."
+}
+set channel [open [file join $root doc cpu_time.rst] w]
+puts $channel [join $lines \n]
+close $channel
+puts "cpu_times: [llength $failures] runs exited non-zero, doc/cpu_time.rst written"

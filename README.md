@@ -5,63 +5,67 @@ matramp is a self-trimming linear ramp generator for SKY130. It sits beside a
 chip itself can run a histogram test of the ADC. A cascode sink of about 200 nA
 discharges the summing node of an integrator whose 10 pF MIM capacitor sits in
 the feedback of a two-stage op-amp. The sink therefore always works into the
-same 0.40 V virtual ground, and OUT rises as I t / Cf. At power-up the control
-logic times trial ramps between two ladder taps with a clocked comparator and
-binary-searches a 6-bit trim of the sink current, then holds the code.
+same 0.40 V virtual ground, and the op-amp's output (the core node) rises as
+I t / Cf. A 3 kOhm poly resistor and a 10 pF MIM reservoir between the core
+node and OUT take the ADC's sampling kicks, and a second 10 pF MIM from the
+summing node to VSS halves what a kick leaves on the summing node. At power-up
+the control logic times trial ramps between two ladder taps with a clocked
+comparator and binary-searches a 6-bit trim of the sink current, then holds
+the code.
 
 ```
  VREF ── ladder 24 x res_high_po ──┬── tap 9  0.45 V ──┐
                                    └── tap 23 1.15 V ──┴── tapsel ── cref (1 pF)
- VREF ── divider ── RC 1.2 us ── vg (0.40 V) ──────────────────┐        │
-                                                               │        │
-                             ┌───── reset T-switch ─────┐      │        │
-                             ├───────── Cf 10 pF ───────┤      │        │
- IBIAS ── bias ── sink ── stop ── sum ── (−) op-amp ────┴── OUT ── 2 pF load
-                 trim[5:0]              (+) ── vg             │        │
-                                                           comparator ─┘
- CLK ──► matramp_ctrl ◄── CMP ─────────────────────────────────┘
+ VREF ── divider ── RC 1.2 us ── vg (0.40 V) ──────────────────┐          │
+                                                               │          │
+                             ┌───── reset T-switch ─────┐      │          │
+                             ├───────── Cf 10 pF ───────┤      │          │
+ IBIAS ── bias ── sink ── stop ── sum ── (−) op-amp ────┴── core ── Riso 3 kΩ ── OUT ── ADC sampler
+                 trim[5:0]   │           │ (+) ── vg         │                   │
+                          follower    Cs 10 pF               │              Cres 10 pF
+                          (dump)      to VSS             comparator ── cref
+ CLK ──► matramp_ctrl ◄── CMP
          TRIM, RESET, STOP, TAPSEL, CMPEN ──► sink, switches, ladder, comparator
 ```
 
+The op-amp has a folded-cascode first stage with a weak-inversion lvt PMOS pair
+and a class-AB output stage (lvt devices, a floating control pair) that sources
+over 100 uA in bursts. The open reset switch parks its middle node on the dump
+follower's output rather than on vg, and STOP falls one clock after RESET rises.
+The sink, both capacitors, the two switches and the op-amp are drawn by Magic Tcl
+scripts in layout/, and every bench that uses them simulates their extracted
+layouts.
+
 ## Results
 
-Each figure comes from the whole `signoff run signoff/matramp.toml` of this
-revision (the last step of `make test`), on the schematic view (no layout is
-drawn yet). The whole run takes the ten mismatch samples of the trim rows at tt
-only, so their ss_cold and ff_hot figures come from
-`signoff sim signoff/matramp.toml trim --corner CORNER --samples 10`; each trim
-figure is the worst of its ten samples. Rows that are not met, and every part of
-the specification that is not built yet (the real-number model with its
-duration, histogram and agreement rows, the logic's signoff benches and its
-flow, the layout and the planted faults that go with them), are listed in
-signoff/pending with their reasons. So are the follower's stability, which no
-row holds yet, and the block budgets that the stop switch misses.
+Each figure below comes from the whole `signoff run signoff/matramp.toml` of
+this revision (the last step of `make test`), and the column "from" says
+whether it was simulated on the extracted layout of the drawn cells or on
+schematics alone. Mismatch rows give the worst of their ten samples, or the
+3 sigma figure where the row says so. The table is written by
+`make results` (doc/results.tcl) from signoff's own report of that run. Rows
+not met, and every part of the specification not built yet, are listed in
+signoff/pending with their reasons. The drawn cells' own configurations
+(signoff/matramp_*.toml) are signed off in the same `make test`.
 
-| row | limit | tt | ss_cold | ff_hot | bench | met |
-|---|---|---|---|---|---|---|
-| function_tt_span, function_span: full ramp after a trial ramp, decision and reset | at least 1.0 V | 1.036 V | 1.028 V | 1.041 V | top | yes |
-| function_tt_decision, function_decision: trim decision and verify count | 1 | 1 | 1 | 1 | top | yes |
-| inl: best-fit INL, 0.45 to 1.35 V, fixed 2 pF | at most 120 uV (stretch 60) | 33.4 uV | 49.2 uV | 9.6 uV | inl | yes |
-| psrr: ramp movement, 50 mV 1 MHz on VDD | at most 1.6 mV | 0.63 mV | 0.60 mV | 0.61 mV | psrr | yes |
-| psrr_10mhz: the same at 10 MHz (stretch) | at most 1.6 mV | 7.6 mV | 8.6 mV | 7.4 mV | psrr | no, stretch |
-| phase_margin: ramp loop with Cf and 2 pF | at least 55 deg | 73.8 deg | 80.6 deg | 67.9 deg | stability | yes |
-| reset_settling: to 2 mV after a trial ramp and tap return | at most 2.0 us | 0.73 us | 1.12 us | 1.04 us | settle | yes |
-| trim_reaches_slow: duration at code 0, worst of 10 mismatch samples | at least 50 us | 60.9 us | 70.1 us | 52.1 us | trim | yes |
-| trim_reaches_fast: duration at code 63, worst of 10 mismatch samples | at most 50 us | 40.7 us | 47.9 us | 34.5 us | trim | yes |
-| supply_current | at most 110 uA | 39.2 uA | | | supply | yes |
-| inl_sampled (project row): INL at the sampling instants, 2 pF switched on and cleared to VSS | at most 120 uV | 17.6 mV | 46.4 mV | 7.4 mV | inl_sampled | no, pending |
-
+<!-- results table: written by doc/results.tcl from the whole signoff run -->
+<!-- end of results table -->
 
 ## Use
 
 ```
-make          # netlists from the xschem schematics, the logic's Icarus image
-make test     # tcltest cases, the logic testbench, then signoff run, whole
+make             # netlists, the logic's Icarus image, the drawn cells' GDS
+make test        # tcltest cases, the logic testbench, then signoff run, whole
+make results     # the results table above, from the last whole run
+make figures     # pictures of the drawn cells in doc/figures
+make crossings   # block benches at the crossings of the ranges (outside CI)
 ```
 
-`make test` ends with `signoff run signoff/matramp.toml`. Its last line is the
+`make test` runs `signoff run` on every configuration in signoff/, the drawn
+cells first and signoff/matramp.toml last. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed stands in signoff/pending.
+failed stands in signoff/pending. `signoff` is a tool that the project needs
+and does not contain.
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/matramp.toml BENCH --corner tt`.
@@ -73,8 +77,10 @@ While designing, one bench runs at one corner with
 | signoff | the project's sign-off: runs every bench at every corner and judges the rows |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | netlists of the leaf cells |
+| Magic with the sky130A device generators | layout of the drawn cells |
+| KLayout's Python module ($PYTHON_EXE) | pictures of the drawn cells |
 | Icarus Verilog 13 | matramp_ctrl in d_cosim and its testbench |
-| tclsh 8.6 with tcllib (math::statistics) | measurement scripts, command benches, tcltest |
+| tclsh 8.6 with tcllib (math::statistics, math::linearalgebra, csv) | measurement scripts, command benches, tcltest, the results tables |
 | GNU make | the build |
 | sky130A under PDK_ROOT | device models and xschem symbols |
 
@@ -83,11 +89,13 @@ While designing, one bench runs at one corner with
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
+| layout/ | Magic Tcl scripts of the drawn cells, and their picture generator |
 | spice/ | upper levels matramp_integrator and matramp_analog |
 | rtl/ | matramp_ctrl and its d_cosim wrapper |
 | verif/ | self-checking testbench of matramp_ctrl |
-| benches/ | ngspice decks and the Tcl command benches |
+| benches/ | ngspice decks and the Tcl command benches; cells/ holds the drawn cells' own benches |
 | measure/ | Tcl measurement package (INL fit, ripple, settling, slope, trim pick) |
 | tests/ | tcltest cases, test inputs (cases/) and planted faults (faults/) |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | configurations of the block and of each drawn cell, the locked limits and the pending list |
+| crossings/ | configuration of the block benches at the crossings of the ranges |
+| doc/ | design review, design notes, CPU times, crossing results, figures |
