@@ -104,7 +104,7 @@ figures: layout
 
 # CPU time of each bench at each corner, written to doc/cpu_time.rst
 cpu-times: all
-	tclsh doc/cpu_times.tcl $(or $(PARALLEL),2)
+	tclsh doc/cpu_times.tcl $(or $(PARALLEL),2) $(BENCHES)
 
 # results table of the README from the last whole run of the block
 results:

@@ -1,9 +1,11 @@
 # writes doc/cpu_time.rst: the CPU time of one run of each bench of the block's
 # configuration at each corner, with as many runs as the whole signoff run makes
-# usage: tclsh doc/cpu_times.tcl ?parallel runs?
+# usage: tclsh doc/cpu_times.tcl ?parallel runs? ?benches to run again?
+# with a list of benches, the others keep the times of their last runs in build/cpu
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set parallel [expr {[llength $argv] ? [lindex $argv 0] : 2}]
+set again [lrange $argv 1 end]
 set config signoff/matramp.toml
 set corners {tt ss_cold ff_hot}
 
@@ -14,9 +16,14 @@ proc slurp {path} {
     return $text
 }
 
-# benches, and the rows that use them with their samples and corners
+# benches, and the rows that use them with their samples and corners: a row
+# without samples needs the nominal run, and one with samples as many seeded runs
+proc count {table bench corner} {
+    expr {[dict exists $table $bench $corner] ? [dict get $table $bench $corner] : 0}
+}
 set benches {}
-set runs {}
+set sampled {}
+set nominal {}
 foreach file [list signoff/matramp.limits.toml $config] {
     set section ""
     set fields {}
@@ -26,12 +33,12 @@ foreach file [list signoff/matramp.limits.toml $config] {
                 lappend benches [dict get $fields name]
             } elseif {$section eq "spec"} {
                 set bench [lindex [split [dict get $fields figure] .] 0]
-                set samples [expr {[dict exists $fields samples] ? [dict get $fields samples] : 1}]
                 set where [expr {[dict exists $fields corners] ? [dict get $fields corners] : $corners}]
-                foreach corner $corners {
-                    set count [expr {$corner in $where ? $samples : 1}]
-                    if {![dict exists $runs $bench $corner] || [dict get $runs $bench $corner] < $count} {
-                        dict set runs $bench $corner $count
+                foreach corner $where {
+                    if {[dict exists $fields samples]} {
+                        dict set sampled $bench $corner [expr {max([dict get $fields samples], [count $sampled $bench $corner])}]
+                    } else {
+                        dict set nominal $bench $corner 1
                     }
                 }
             }
@@ -53,6 +60,9 @@ foreach file [list signoff/matramp.limits.toml $config] {
 # time of the whole run, its ngspice processes included
 set queue {}
 foreach bench $benches {
+    if {[llength $again] && $bench ni $again} {
+        continue
+    }
     foreach corner $corners {
         lappend queue [list $bench $corner]
     }
@@ -66,9 +76,11 @@ proc start {job} {
     set out [file join $root build cpu ${bench}_$corner]
     file delete -force $out
     set log [file join $root build cpu ${bench}_$corner.log]
-    set channel [open "|/usr/bin/time -f {cpu %U %S} signoff sim signoff/matramp.toml $bench --corner $corner --samples 0 --out $out 2>@1 > $log" r]
+    set times [file join $root build cpu ${bench}_$corner.time]
+    set script "/usr/bin/time -f 'cpu %U %S' -o '$times' signoff sim signoff/matramp.toml $bench --corner $corner --samples 0 --out '$out' > '$log' 2>&1"
+    set channel [open "|[list sh -c $script]" r]
     fconfigure $channel -blocking 0
-    dict set running $channel [list $job $log]
+    dict set running $channel [list $job $times]
 }
 file mkdir [file join $root build cpu]
 while {[llength $queue] || [dict size $running]} {
@@ -85,15 +97,22 @@ while {[llength $queue] || [dict size $running]} {
             }
         }
         append buffer($channel) [read $channel]
-        lassign $entry job log
-        set failed [catch {close $channel}]
+        lassign $entry job times
+        catch {close $channel}
         dict unset running $channel
-        if {![regexp {cpu ([0-9.]+) ([0-9.]+)} $buffer($channel) -> user system]} {
-            error "cpu_times: no time printed for $job"
+    }
+}
+
+# user and system time of every run, and whether it exited non-zero
+foreach bench $benches {
+    foreach corner $corners {
+        set times [file join $root build cpu ${bench}_$corner.time]
+        if {![file exists $times] || ![regexp {cpu ([0-9.]+) ([0-9.]+)} [slurp $times] -> user system]} {
+            error "cpu_times: no time for $bench at $corner in $times"
         }
-        dict set seconds {*}$job [expr {$user + $system}]
-        if {$failed} {
-            lappend failures "[join $job { at }]"
+        dict set seconds $bench $corner [expr {$user + $system}]
+        if {[string match "*exited with non-zero status*" [slurp $times]]} {
+            lappend failures "$bench at $corner"
         }
     }
 }
@@ -106,7 +125,9 @@ lappend lines "Written by doc/cpu_times.tcl (make cpu-times), which runs each be
     "system time of each run. A row's mismatch samples repeat its bench, so the" \
     "whole signoff run spends the time of one run times the runs column. The" \
     "longest single run must stay under 10 minutes of one idle core and the whole" \
-    "run under 150 CPU minutes." ""
+    "run under 150 CPU minutes. The runs went a few side by side on a shared" \
+    "machine, which makes each read longer than on an idle core. psrr runs its two" \
+    "frequencies as two ngspice runs side by side, so its figure is their sum." ""
 lappend lines ".. csv-table::" "   :header: bench, [join $corners {, }], runs, whole run (min)" ""
 set total 0.0
 foreach bench $benches {
@@ -115,7 +136,7 @@ foreach bench $benches {
     set counts {}
     foreach corner $corners {
         set time [dict get $seconds $bench $corner]
-        set count [expr {[dict exists $runs $bench $corner] ? [dict get $runs $bench $corner] : 0}]
+        set count [expr {[count $nominal $bench $corner] + [count $sampled $bench $corner]}]
         lappend cells [format "%.0f s" $time]
         lappend counts $count
         set spent [expr {$spent + $time * $count}]
@@ -124,7 +145,10 @@ foreach bench $benches {
     lappend lines "   $bench, [join $cells {, }], [join $counts { / }], [format %.1f [expr {$spent / 60}]]"
 }
 lappend lines "" "The benches that no row uses (runs 0) are not run by the whole signoff run." \
-    "Their time is given for the crossing runs. The whole run comes to [format %.0f [expr {$total / 60}]] CPU minutes."
+    "Their time is given for the crossing runs. The benches of the block come to" \
+    "[format %.0f [expr {$total / 60}]] CPU minutes of the whole run. The drawn cells' own configurations" \
+    "(extraction, DRC, LVS and their cell benches) and the planted faults are not" \
+    "in the table."
 if {[llength $failures]} {
     lappend lines "" "These runs exited non-zero, because a row missed or the run failed (their logs" \
         "are in build/cpu): [join $failures {, }]."

@@ -92,25 +92,48 @@ foreach line [lrange $lines 1 end] {
     }
 }
 
-set table [list "| row | limit | [join $corners { | }] | from | status |" \
-    "|---|---|[string repeat ---| [llength $corners]]---|---|"]
+# distance of the worst value from the limit, in the limit's unit
+proc margin {limit values} {
+    set margin ""
+    foreach {pattern sign} {{at least ([-0-9.e+]+)} 1 {at most ([-0-9.e+]+)} -1} {
+        if {![regexp $pattern $limit -> bound]} {
+            continue
+        }
+        foreach value $values {
+            set distance [expr {$sign * ($value - $bound)}]
+            if {$margin eq "" || $distance < $margin} {
+                set margin $distance
+            }
+        }
+    }
+    return $margin
+}
+
+set table [list "| row | limit | [join $corners { | }] | margin | from | status |" \
+    "|---|---|[string repeat ---| [llength $corners]]---|---|---|"]
 if {$target eq "crossings"} {
-    set table [list "" ".. csv-table::" "   :header: row, limit, [join $corners {, }], from, status" ""]
+    set table [list "" ".. csv-table::" "   :header: row, limit, [join $corners {, }], margin, from, status" ""]
 }
 dict for {name row} $rows {
     set cells {}
     set netlists {}
+    set worst {}
     foreach corner $corners {
         if {[dict exists $values [list $name $corner]]} {
             lassign [dict get $values [list $name $corner]] value netlist
             lappend cells [format %.4g $value]
             lappend netlists $netlist
+            lappend worst $value
         } else {
             lappend cells ""
         }
     }
     set unit [dict get $row unit]
-    set fields [list $name "[dict get $row limit] $unit" {*}$cells [join [lsort -unique $netlists] { and }] [dict get $row status]]
+    set distance [margin [dict get $row limit] $worst]
+    if {$distance ne ""} {
+        set distance [string trim "[format %.3g $distance] $unit"]
+    }
+    set fields [list $name "[dict get $row limit] $unit" {*}$cells $distance [join [lsort -unique $netlists] { and }] [dict get $row status]]
     if {$target eq "crossings"} {
         lappend table "   [join [lmap field $fields {string cat \" [string map {\" '} $field] \"}] {, }]"
     } else {
