@@ -35,3 +35,7 @@ Their time is given for the crossing runs. The benches of the block come to
 124 CPU minutes of the whole run. The drawn cells' own configurations
 (extraction, DRC, LVS and their cell benches) and the planted faults are not
 in the table.
+
+A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench
+and signoff run on every configuration, planted faults included) took
+135 CPU minutes and 24 minutes of wall time on 8 cores.

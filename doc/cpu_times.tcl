@@ -149,6 +149,18 @@ lappend lines "" "The benches that no row uses (runs 0) are not run by the whole
     "[format %.0f [expr {$total / 60}]] CPU minutes of the whole run. The drawn cells' own configurations" \
     "(extraction, DRC, LVS and their cell benches) and the planted faults are not" \
     "in the table."
+# the whole CI run, timed from outside: /usr/bin/time -f 'ci cpu %U %S wall %e'
+# on .ci/run, with a line 'cores N' added
+set whole [file join $root build cpu whole_run.time]
+if {[file exists $whole]} {
+    if {![regexp {ci cpu ([0-9.]+) ([0-9.]+) wall ([0-9.]+)} [slurp $whole] -> user system wall]
+        || ![regexp {cores ([0-9]+)} [slurp $whole] -> cores]} {
+        error "cpu_times: $whole is garbled"
+    }
+    lappend lines "" "A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench" \
+        "and signoff run on every configuration, planted faults included) took" \
+        "[format %.0f [expr {($user + $system) / 60}]] CPU minutes and [format %.0f [expr {$wall / 60}]] minutes of wall time on $cores cores."
+}
 if {[llength $failures]} {
     lappend lines "" "These runs exited non-zero, because a row missed or the run failed (their logs" \
         "are in build/cpu): [join $failures {, }]."

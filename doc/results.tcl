@@ -38,6 +38,7 @@ proc slurp {path} {
 
 # names and descriptions of the rows, from the configuration and its limits
 set about {}
+set benchof {}
 foreach config $configs {
     set name ""
     foreach line [split [slurp [file join $root $config]] \n] {
@@ -47,6 +48,8 @@ foreach config $configs {
             set name $value
         } elseif {$name ne "" && [regexp {^about\s*=\s*"([^"]+)"} $line -> value]} {
             dict set about $value $name
+        } elseif {$name ne "" && [regexp {^figure\s*=\s*"([^".]+)\.} $line -> value]} {
+            dict set benchof $name $value
         }
     }
 }
@@ -92,6 +95,34 @@ foreach line [lrange $lines 1 end] {
     }
 }
 
+# whether a bench ran on extracted cells: Magic names the devices of an
+# extracted cell X0, X1 and so on, xschem by their symbols
+proc origin {bench} {
+    global run
+    set folders [lsort [glob -nocomplain -type d [file join $run $bench *]]]
+    if {![llength $folders] || ![file exists [file join [lindex $folders 0] cells.spice]]} {
+        return ""
+    }
+    set extracted 0
+    set drawn 0
+    set cell ""
+    foreach line [split [slurp [file join [lindex $folders 0] cells.spice]] \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+            incr drawn
+            set first 1
+        } elseif {$cell ne "" && $first && [regexp {^[XxMm]} $line]} {
+            set first 0
+            if {[regexp {^X[0-9]+\s} $line]} {
+                incr extracted
+            }
+        }
+    }
+    if {$extracted == 0} {
+        return "schematic"
+    }
+    return [expr {$extracted == $drawn ? "extracted layout" : "extracted core"}]
+}
+
 # distance of the worst value from the limit, in the limit's unit
 proc margin {limit values} {
     set margin ""
@@ -133,7 +164,14 @@ dict for {name row} $rows {
     if {$distance ne ""} {
         set distance [string trim "[format %.3g $distance] $unit"]
     }
-    set fields [list $name "[dict get $row limit] $unit" {*}$cells $distance [join [lsort -unique $netlists] { and }] [dict get $row status]]
+    set from [join [lsort -unique $netlists] { and }]
+    if {$target eq "readme" && [dict exists $benchof $name] && [llength $worst]} {
+        set from [origin [dict get $benchof $name]]
+        if {$from eq ""} {
+            error "results: no cells.spice in the run folders of bench [dict get $benchof $name]"
+        }
+    }
+    set fields [list $name "[dict get $row limit] $unit" {*}$cells $distance $from [dict get $row status]]
     if {$target eq "crossings"} {
         lappend table "   [join [lmap field $fields {string cat \" [string map {\" '} $field] \"}] {, }]"
     } else {
