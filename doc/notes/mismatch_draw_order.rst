@@ -1,0 +1,39 @@
+Mismatch draws and the order of instances
+=========================================
+
+ngspice evaluates the kit's AGAUSS terms once for each device as it expands the
+netlist, in the order of the deck, from the seed that signoff sets for the
+sample. A cell therefore carries the same mismatch in two decks only when every
+device that draws before it is the same in both.
+
+This was checked on the trim search's deck (bias, sink and Cf) at tt, mismatch
+sample 2. The sink current at code 32 read 208.31 nA. With one kit nfet placed
+ahead of the bias it read 207.84 nA, and with the same nfet placed after the
+capacitor it read 208.31 nA again. Nesting the bias and the sink in two levels
+of subcircuits, in the same order, also gave 208.31 nA, so the expansion is
+depth first.
+
+bench::trim_search places the bias first and the sink second, which is the
+order in which matramp_analog expands (xbias leads matramp_analog, xsink leads
+matramp_integrator). A deck that places matramp_analog ahead of every other
+kit device therefore simulates the bias and sink whose currents the trim search
+measured. The top bench does so. The inl, psrr, settle and
+inl_sampled benches place the drivers of bench::digital and bench::clock first,
+so their trim code is picked for other draws than the ones they simulate.
+
+The size of the effect was read on a ramp at code 32 at tt, sample 1, at
+reltol 1e-3:
+
+===============================================  ===========
+deck                                             duration
+===============================================  ===========
+from the trim search's current and Cf, with the
+op-amp's finite gain                             48.678 us
+matramp_analog placed first                      48.700 us
+22 driver transistors placed ahead of it         49.598 us
+===============================================  ===========
+
+The ramps of those four benches still cover the fit window, but their
+durations can be off the 50 us target by the bias chain's mismatch.
+They run at the nominal corners alone, so no row is moved today, and the fix
+(the drivers placed after the block) is listed in signoff/pending.
