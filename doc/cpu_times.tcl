@@ -80,7 +80,7 @@ proc start {job} {
     set script "/usr/bin/time -f 'cpu %U %S' -o '$times' signoff sim signoff/matramp.toml $bench --corner $corner --samples 0 --out '$out' > '$log' 2>&1"
     set channel [open "|[list sh -c $script]" r]
     fconfigure $channel -blocking 0
-    dict set running $channel [list $job $times]
+    dict set running $channel $job
 }
 file mkdir [file join $root build cpu]
 while {[llength $queue] || [dict size $running]} {
@@ -89,17 +89,12 @@ while {[llength $queue] || [dict size $running]} {
         set queue [lrange $queue 1 end]
     }
     after 2000
-    dict for {channel entry} $running {
-        if {![eof $channel]} {
-            append buffer($channel) [read $channel]
-            if {![eof $channel]} {
-                continue
-            }
+    foreach channel [dict keys $running] {
+        read $channel
+        if {[eof $channel]} {
+            catch {close $channel}
+            dict unset running $channel
         }
-        append buffer($channel) [read $channel]
-        lassign $entry job times
-        catch {close $channel}
-        dict unset running $channel
     }
 }
 

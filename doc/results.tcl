@@ -104,11 +104,11 @@ proc origin {bench} {
         return ""
     }
     set extracted 0
-    set drawn 0
+    set cells 0
     set cell ""
     foreach line [split [slurp [file join [lindex $folders 0] cells.spice]] \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
-            incr drawn
+            incr cells
             set first 1
         } elseif {$cell ne "" && $first && [regexp {^[XxMm]} $line]} {
             set first 0
@@ -120,7 +120,7 @@ proc origin {bench} {
     if {$extracted == 0} {
         return "schematic"
     }
-    return [expr {$extracted == $drawn ? "extracted layout" : "extracted core"}]
+    return [expr {$extracted == $cells ? "extracted layout" : "extracted core"}]
 }
 
 # distance of the worst value from the limit, in the limit's unit
