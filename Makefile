@@ -8,9 +8,9 @@ CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap matramp_sum_cap mat
          matramp_reset_switch matramp_stop_switch matramp_ladder matramp_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout figures crossings cpu-times results test test-measure test-logic signoff clean
+.PHONY: all netlists logic layout model flow figures plots crossings cpu-times results test test-measure test-logic test-model test-results signoff clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(NETLISTS)
 
@@ -46,9 +46,13 @@ $(LOGIC)/matramp_ctrl_cosim.vvp: rtl/matramp_ctrl_cosim.sv rtl/matramp_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s matramp_ctrl_cosim -o $@ $^
 
-$(LOGIC)/matramp_ctrl_tb.vvp: verif/matramp_ctrl_tb.sv rtl/matramp_ctrl.sv
+# the testbench drives matramp_ctrl inside the real-number model, and the model
+# goes first so that its timescale holds for matramp_ctrl too
+LOGIC_PARAMS := tests/cases/model_params_typical.txt
+
+$(LOGIC)/matramp_ctrl_tb.vvp: rtl/matramp_model.sv rtl/matramp_ctrl.sv verif/matramp_ctrl_tb.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s matramp_ctrl_tb -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -s matramp_ctrl_tb -o $@ $^
 
 # ngspice expands ROOT in an .include path but not in a model string, so the
 # deck and its include get the substitution that signoff makes in its benches
@@ -57,17 +61,50 @@ $(LOGIC)/ctrl_cosim.sp: tests/cases/ctrl_cosim.sp benches/ctrl_xspice.inc
 	sed 's|\$$ROOT|$(CURDIR)|g' benches/ctrl_xspice.inc > $(LOGIC)/ctrl_xspice.inc
 	sed -e 's|\$$ROOT/benches/ctrl_xspice.inc|ctrl_xspice.inc|' -e 's|\$$ROOT|$(CURDIR)|g' $< > $@
 
-# a .vvp that Icarus cannot run leaves ngspice waiting, hence the time-out
+# the testbench exits 0 with failed checks, so its counts decide. A .vvp that
+# Icarus cannot run leaves ngspice waiting, hence the time-out.
 test-logic: logic $(LOGIC)/matramp_ctrl_tb.vvp $(LOGIC)/ctrl_cosim.sp
-	vvp -n $(LOGIC)/matramp_ctrl_tb.vvp > $(LOGIC)/matramp_ctrl_tb.log; status=$$?; \
-	  cat $(LOGIC)/matramp_ctrl_tb.log; test $$status -eq 0
+	@for test in cases reset; do \
+	  log=$(LOGIC)/matramp_ctrl_tb_$$test.log; \
+	  echo "vvp -n $(LOGIC)/matramp_ctrl_tb.vvp +params=$(LOGIC_PARAMS) +test=$$test"; \
+	  vvp -n $(LOGIC)/matramp_ctrl_tb.vvp +params=$(LOGIC_PARAMS) +test=$$test > $$log; status=$$?; \
+	  cat $$log; test $$status -eq 0 && grep -qx 'logic: failures = 0' $$log && \
+	    grep -qx 'logic: reset_unknowns = 0' $$log || exit 1; \
+	done
 	cd $(LOGIC) && timeout 300 ngspice -b ctrl_cosim.sp > ctrl_cosim.log 2>&1; status=$$?; \
 	  grep '^ctrl_cosim' ctrl_cosim.log; test $$status -eq 0 && grep -q '^ctrl_cosim: pass' ctrl_cosim.log
+
+# the model's testbench compiled by Verilator, for the long record of the
+# histogram test; Icarus runs the same sources everywhere else
+MODEL_SOURCES := rtl/matramp_model.sv rtl/matramp_ctrl.sv verif/matramp_model_tb.sv
+
+model: $(BUILD)/model/Vmatramp_model_tb
+
+$(BUILD)/model/Vmatramp_model_tb: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module matramp_model_tb \
+	  -Mdir $(@D) $(MODEL_SOURCES) > $(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }
+
+# control logic through the stock OpenROAD flow on sky130hd, into FLOW_WORK
+FLOW_WORK ?= $(BUILD)/flow
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set"; exit 1; }
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(abspath $(FLOW_WORK)) PDK_ROOT=$(PDK_ROOT) finish
 
 # measurement scripts
 
 test-measure:
 	tclsh tests/measure.test
+
+# real-number model: known answers, parameter files and the testbench's modes
+test-model:
+	tclsh tests/model.test
+
+# results tables: worst picks, missing and garbled runs, the datasheet's parts
+test-results:
+	tclsh tests/results.test
 
 # whole sign-off of every configuration, the drawn cells first and the whole
 # block last, so that the last line is the block's verdict. Only SIGNOFF PASS is
@@ -102,15 +139,28 @@ figures: layout
 	  $(PYTHON_EXE) layout/snapshot.py $$gds doc/figures/$$cell.png || exit 1; \
 	done
 
+# datasheet plots in doc/figures, from fresh runs of the inl and psrr benches
+# at tt and of the model bench at every corner; -j keeps it to two ngspice
+# runs at once, since psrr runs two by itself
+PLOTS := $(BUILD)/plots
+
+plots: all
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
+	signoff sim signoff/matramp.toml inl psrr --corner tt --samples 0 -j 1 --out $(PLOTS)/transistor
+	signoff sim signoff/matramp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/model
+	tclsh doc/plots.tcl -work $(PLOTS) $(PLOTS)/transistor $(PLOTS)/model
+
 # CPU time of each bench at each corner, written to doc/cpu_time.rst
 cpu-times: all
 	tclsh doc/cpu_times.tcl $(or $(PARALLEL),2) $(BENCHES)
 
-# results table of the README from the last whole run of the block
+# results tables of the README and the datasheet from the last whole run of
+# the block
 results:
 	tclsh doc/results.tcl readme
+	tclsh doc/results.tcl datasheet
 
-test: all test-measure test-logic signoff
+test: all test-measure test-logic test-model test-results signoff
 
 clean:
 	rm -rf $(BUILD)

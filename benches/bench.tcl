@@ -149,14 +149,24 @@ proc bench::note {text} {
 }
 
 # sink current of every trim code at the virtual ground, and the feedback capacitor
+
+# The ladder, comparator, bias and sink lead the deck as they lead
+# matramp_analog, so that a mismatch sample draws the same values for them.
+# The groups of the sink meet only at OUT, held here at 0.4 V, and at the bias
+# gates, so every code draws the current of no group plus that of each group it
+# turns on. Seven operating points stand in for 64, and agree with one point
+# a code to within 8 ppm at tt, ff_hot and a mismatch sample at tt.
 proc bench::trim_search {} {
     set vdd [bench::vdd]
     set body [string map [list @VDD@ $vdd] {
-vdd vdd 0 {vdd}
-iref 0 src {ibias}
-rref src ibias 1k
+xladder vref 0 cref vg vdd 0 matramp_ladder
+xcomparator vg cref 0 0 cmp vdd 0 matramp_comparator
 xbias ibias nbias ncas pbias vdd 0 matramp_bias
 xsink sink nbias ncas trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 matramp_sink
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+iref 0 src {ibias}
+rref src ibias 1k
 vsum sink 0 0.4
 vt5 trim5 0 0
 vt4 trim4 0 0
@@ -167,37 +177,37 @@ vt0 trim0 0 0
 vcap top 0 dc 0 ac 1
 xcap top 0 matramp_cap
 .control
-set code = 0
-while $code < 64
-  let c = $code
-  let v5 = floor(c/32)*@VDD@
-  let v4 = (floor(c/16) - 2*floor(c/32))*@VDD@
-  let v3 = (floor(c/8) - 2*floor(c/16))*@VDD@
-  let v2 = (floor(c/4) - 2*floor(c/8))*@VDD@
-  let v1 = (floor(c/2) - 2*floor(c/4))*@VDD@
-  let v0 = (c - 2*floor(c/2))*@VDD@
-  alter vt5 dc = v5
-  alter vt4 dc = v4
-  alter vt3 dc = v3
-  alter vt2 dc = v2
-  alter vt1 dc = v1
-  alter vt0 dc = v0
+op
+let current = -i(vsum)
+echo "result group_none = $&current"
+foreach bit 0 1 2 3 4 5
+  alter vt$bit dc = @VDD@
   op
   let current = -i(vsum)
-  echo "result i$code = $&current"
-  let code = c + 1
-  set code = "$&code"
+  echo "result group$bit = $&current"
+  alter vt$bit dc = 0
 end
 ac lin 1 1meg 1meg
 let cf = -imag(i(vcap))/(2*pi*1e6)
 echo "result cf = $&cf"
 .endc
 }]
-    bench::deck trim_search "matramp trim search: sink current of every code" $body
+    bench::deck trim_search "matramp trim search: sink current of each group" $body
     set values [bench::results [bench::run trim_search]]
+    set none [bench::result $values group_none]
+    set groups {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend groups [expr {[bench::result $values group$bit] - $none}]
+    }
     set currents {}
     for {set code 0} {$code < 64} {incr code} {
-        lappend currents [bench::result $values i$code]
+        set current $none
+        for {set bit 0} {$bit < 6} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set current [expr {$current + [lindex $groups $bit]}]
+            }
+        }
+        lappend currents $current
     }
     return [dict create currents $currents cf [bench::result $values cf]]
 }

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. The
 table keeps each fault with the case that shows it, its severity, the fix taken
-into the design and the test or run that now covers it. A fault whose covering
-run is not built yet says so.
+into the design and the test or run that now covers it. Rows from R25 on were
+found while the model bench was built.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,9 @@ run is not built yet says so.
      - serious
      - The bit is kept for N >= 70. The trim step is budgeted as 1/(100 + code)
        with a 2 sigma carry error, which gives -1.74% to +1.61%.
-     - Logic testbench cases with counts of 69, 70 and 71 at a decision. The
-       duration row on the model at every corner and sample is not built yet.
+     - Logic testbench cases with counts of 69, 70 and 71 at a decision, and
+       the planted fault that keeps a bit only above 70. The duration row on
+       the model at every corner and five mismatch samples.
    * - R2
      - Decisions already in the synchroniser after the 0.45 V crossing were
        taken against tap 9 and stopped the count at N = 1 or 2, which cleared
@@ -279,3 +280,49 @@ The plan was changed for each, as follows.
      - The ADC samples only while RAMP_VALID is high. The top bench runs
        without a sampler.
      - Interface table of the datasheet; top bench.
+   * - R25
+     - The model bench found the comparator's offsets by clocking the whole
+       block, about 130 s of CPU a run. Its eighteen runs (the nominal run and
+       five samples at three corners) and the trim search's 64 operating
+       points in every command bench took the whole signoff run past its 150
+       CPU minutes.
+     - serious
+     - The ladder and comparator are simulated alone (9 s), the trim search
+       solves seven operating points whose sum gives every code, and the
+       op-amp, reset and ramp analyses share one ngspice run.
+     - doc/cpu_time.rst from one whole run; the note on the model's block
+       parameters compares both comparator searches.
+   * - R26
+     - A deck that holds only some blocks draws other mismatch than the block
+       does, so a sample's comparator offset or sink currents would belong to
+       another part.
+     - serious
+     - matramp_analog places the ladder, comparator and bias first and the
+       integrator the sink first. The trim search and the comparator deck
+       repeat that head, and the model bench stops when it changes.
+     - The model bench's order check; sample 2 at tt reads -19.9 and -19.8 mV
+       of offset at the low tap from the comparator alone and from the whole
+       block.
+   * - R27
+     - The estimated OUT noise (204 uV rms at tt) moves each code's hits from
+       ramp to ramp. With 2000 ramps the histogram's worst DNL read 0.050 LSB
+       at tt, and near 200 hits a code it would read several tenths.
+     - serious
+     - 4000 ramps, about 6000 hits a code. The sampling rate does not lower
+       the spread, so the clock runs at 7.741 ns.
+     - histogram_dnl and histogram_hits at every corner.
+   * - R28
+     - At code 32 the ramp at ss_cold does not reach 1.35 V within the full
+       ramp's 103 clocks, so the model's fixed-code duration could not be
+       measured there.
+     - serious
+     - The agreement runs at the code that the trim search picks at each
+       corner, on the transistors and on the model alike.
+     - model_agreement at every corner.
+   * - R29
+     - The model takes the sink currents from the sink's own pins, so a
+       wiring slip between matramp_analog and the sink (two trim bits
+       swapped) leaves the model's duration right while the part runs wrong.
+     - serious
+     - The agreement's transistor ramp runs through matramp_analog.
+     - The planted fault trim_bits_swapped, caught by model_agreement.

@@ -4,7 +4,7 @@ package require math::linearalgebra
 
 namespace eval ::matramp::measure {
     namespace export read_waveform inl_fit ripple_peak ripple_fit settle_time slope_duration trim_pick \
-        first_crossing count_edges wave_stats decision_check recovery_tau
+        first_crossing count_edges wave_stats decision_check recovery_tau read_histogram histogram_dnl
 
     # fewest raw samples that a window must hold
     variable minimum_points 50
@@ -262,10 +262,8 @@ proc ::matramp::measure::cut {times values start stop where} {
 
 # measurements
 
-proc ::matramp::measure::read_waveform {path {column 0}} {
-    variable pattern
-    set where "read_waveform: $path"
-
+# whole text of a file, or an error that names the caller
+proc ::matramp::measure::read_text {path where} {
     if {![file exists $path]} {
         error "$where: no such file"
     }
@@ -274,6 +272,14 @@ proc ::matramp::measure::read_waveform {path {column 0}} {
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc ::matramp::measure::read_waveform {path {column 0}} {
+    variable pattern
+    set where "read_waveform: $path"
+
+    set text [read_text $path $where]
 
     # rows, after an optional header
     set names {}
@@ -717,6 +723,163 @@ proc ::matramp::measure::trim_pick {currents capacitance {target 20000.0} {loade
         set code [expr {$code & ~1}]
     }
     return $code
+}
+
+# ADC histograms
+
+# a count written as a plain decimal integer, or "" for anything else
+proc ::matramp::measure::count {text} {
+    if {![regexp {^[0-9]+$} $text] || [scan $text %lld value] != 1} {
+        return ""
+    }
+    return $value
+}
+
+proc ::matramp::measure::read_histogram {path {codes 4096}} {
+    set where "read_histogram: $path"
+    if {[count $codes] eq "" || $codes < 1} {
+        error "$where: number of codes '$codes' is not a positive whole number"
+    }
+    set text [read_text $path $where]
+
+    set hits [lrepeat $codes ""]
+    set rows 0
+    set line 0
+    foreach record [split $text \n] {
+        incr line
+        set fields [regexp -all -inline {\S+} $record]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$where: line $line has [llength $fields] fields, a row is a code and its hits"
+        }
+        lassign $fields code_text hits_text
+        set code [count $code_text]
+        if {$code eq ""} {
+            error "$where: line $line: code '$code_text' is not a whole number"
+        }
+        if {$code >= $codes} {
+            error "$where: line $line: code $code lies outside 0 to [expr {$codes - 1}]"
+        }
+        if {[regexp {^-[0-9]+$} $hits_text]} {
+            error "$where: line $line: code $code has a negative count $hits_text"
+        }
+        set value [count $hits_text]
+        if {$value eq ""} {
+            error "$where: line $line: count '$hits_text' of code $code is not a whole number"
+        }
+        if {[lindex $hits $code] ne ""} {
+            error "$where: line $line: code $code is repeated"
+        }
+        lset hits $code $value
+        incr rows
+    }
+    if {!$rows} {
+        error "$where: file is empty"
+    }
+
+    set missing [lsearch -all -exact $hits ""]
+    if {[llength $missing]} {
+        set shown [lrange $missing 0 9]
+        if {[llength $missing] > 10} {
+            lappend shown ...
+        }
+        error "$where: [llength $missing] of $codes codes have no row: $shown"
+    }
+    return $hits
+}
+
+# The lowest and highest codes that a ramp reaches are only partly covered, so
+# the codes judged are those between them (IEEE Std 1241, ramp histogram test).
+# Widths are in LSB against the mean hits of the judged codes.
+proc ::matramp::measure::histogram_dnl {hits {dnl_limit ""} {minimum ""}} {
+    set where histogram_dnl
+    if {[catch {llength $hits} size]} {
+        error "$where: hits '$hits' are not a list"
+    }
+    set code 0
+    set counts {}
+    foreach value $hits {
+        set number [count $value]
+        if {$number eq ""} {
+            error "$where: hits '$value' of code $code are not a whole number"
+        }
+        lappend counts $number
+        incr code
+    }
+    set hits $counts
+    if {$dnl_limit ne ""} {
+        set dnl_limit [argument $dnl_limit "DNL limit" $where]
+        if {!($dnl_limit > 0)} {
+            error "$where: DNL limit $dnl_limit LSB is not positive"
+        }
+    }
+    if {$minimum ne "" && [count $minimum] eq ""} {
+        error "$where: fewest hits '$minimum' is not a whole number"
+    }
+
+    # judged range
+    set hit [lmap value $hits {expr {$value > 0}}]
+    set low [lsearch -exact $hit 1]
+    set high [lindex [lsearch -all -exact $hit 1] end]
+    if {$low < 0} {
+        error "$where: no code has any hits"
+    }
+    set first [expr {$low + 1}]
+    set last [expr {$high - 1}]
+    if {$last - $first < 1} {
+        error "$where: the ramp hits codes $low to $high only, which leaves fewer than 2 codes between the partial end codes"
+    }
+    set judged [lrange $hits $first $last]
+    set total [tcl::mathop::+ {*}$judged]
+    set mean [expr {double($total) / [llength $judged]}]
+
+    # widths, worst DNL and fewest hits, first one on a tie
+    set widths {}
+    set dnl {}
+    set worst 0.0
+    set worst_code $first
+    set fewest [lindex $judged 0]
+    set fewest_code $first
+    set missing {}
+    set misses {}
+    set code $first
+    foreach value $judged {
+        set width [expr {$value / $mean}]
+        set deviation [expr {$width - 1.0}]
+        lappend widths $width
+        lappend dnl $deviation
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+            set worst_code $code
+        }
+        if {$value < $fewest} {
+            set fewest $value
+            set fewest_code $code
+        }
+        if {$value == 0} {
+            lappend missing $code
+        }
+        if {$value == 0 || ($dnl_limit ne "" && abs($deviation) > $dnl_limit) || ($minimum ne "" && $value < $minimum)} {
+            lappend misses $code
+        }
+        incr code
+    }
+
+    dict create \
+        first $first \
+        last $last \
+        mean_hits $mean \
+        widths $widths \
+        dnl $dnl \
+        dnl_lsb [expr {abs($worst)}] \
+        worst_dnl $worst \
+        worst_code $worst_code \
+        min_hits $fewest \
+        min_code $fewest_code \
+        missing $missing \
+        misses $misses
 }
 
 package provide matramp::measure 1.0

@@ -724,6 +724,185 @@ test tau-2.9 {garbled slope} -body {
     recovery_tau [sampled $kick_times {kicked $t 40e-9}] 1e-6 2e-6 20e-9 60e-9 fast
 } -returnCodes error -result "recovery_tau: slope 'fast' is not a number"
 
+# histograms
+
+# hits of a ramp x = start + k step (in LSB) through a quantizer, k = 0 .. count - 1
+proc ramp_hits {codes start step count {quantizer {x {expr {int(floor($x))}}}}} {
+    set hits [lrepeat $codes 0]
+    for {set k 0} {$k < $count} {incr k} {
+        set code [apply $quantizer [expr {$start + $k * $step}]]
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    return $hits
+}
+
+proc write_rows {name rows} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $rows
+    close $channel
+    return $path
+}
+
+proc histogram_rows {hits} {
+    set rows ""
+    set code 0
+    foreach value $hits {
+        append rows "$code $value\n"
+        incr code
+    }
+    return $rows
+}
+
+# 1/step = 20 + (sqrt(5) - 1)/2 in LSB, so the clock is incommensurate with the
+# ramp and a code crossed whole gets 20 or 21 hits
+set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+set ideal_step [expr {1.0 / (20.0 + $golden)}]
+set ideal_start 100.3
+set ideal_count 80000
+set ideal_hits [ramp_hits 4096 $ideal_start $ideal_step $ideal_count]
+
+# highest code hit, and the hits of the judged codes 101 .. top - 1 from the
+# closed form
+set ideal_top [expr {int(floor($ideal_start + ($ideal_count - 1) * $ideal_step))}]
+set ideal_total [expr {int(ceil(($ideal_top - $ideal_start) / $ideal_step)) - int(ceil((101 - $ideal_start) / $ideal_step))}]
+set ideal_mean [expr {double($ideal_total) / ($ideal_top - 101)}]
+
+# ramps of exactly 16 samples a code, which binary floating point holds exactly
+set exact_step 0.0625
+set exact_start 100.03125
+set exact_count [expr {16 * 3800}]
+
+test histogram-1.1 {ideal quantizer: judged range and exact hits} -body {
+    set result [histogram_dnl $ideal_hits]
+    set judged [lrange $ideal_hits 101 [expr {$ideal_top - 1}]]
+    list [keys $result first last min_hits] [lsort -unique -integer $judged] \
+        [expr {[tcl::mathop::+ {*}$judged] == $ideal_total}] [tcl::mathop::+ {*}$ideal_hits]
+} -result [list [list 101 [expr {$ideal_top - 1}] 20] {20 21} 1 80000]
+
+test histogram-1.2 {ideal quantizer: DNL near 0, worst on a code of 20 hits} -body {
+    set result [histogram_dnl $ideal_hits]
+    list {*}[keys $result mean_hits worst_dnl dnl_lsb] [lindex $ideal_hits [dict get $result worst_code]] \
+        [expr {[llength [dict get $result widths]] == $ideal_top - 101}] [llength [dict get $result misses]]
+} -match near -result [list [list $ideal_mean 1e-9] [list [expr {20 / $ideal_mean - 1}] 1e-12] \
+    [list [expr {1 - 20 / $ideal_mean}] 1e-12] 20 1 0]
+
+test histogram-1.3 {code 2000 twice as wide} -body {
+    set hits [ramp_hits 4096 $exact_start $exact_step $exact_count \
+        {x {expr {$x < 2000 ? int(floor($x)) : $x < 2002 ? 2000 : int(floor($x)) - 1}}}]
+    set result [histogram_dnl $hits]
+    set dnl [dict get $result dnl]
+    set first [dict get $result first]
+    set count [expr {[dict get $result last] - $first + 1}]
+    list {*}[lrange $hits 1999 2001] $count {*}[lmap code {1999 2000 2001} {lindex $dnl $code-$first}] \
+        {*}[keys $result worst_code min_hits]
+} -match near -result [list 16 32 16 3797 [list [expr {-1.0 / 3798}] 1e-12] [list [expr {3796.0 / 3798}] 1e-12] \
+    [list [expr {-1.0 / 3798}] 1e-12] 2000 16]
+
+test histogram-1.4 {missing code 2000} -body {
+    set hits [ramp_hits 4096 $exact_start $exact_step $exact_count \
+        {x {expr {$x < 2000 ? int(floor($x)) : int(floor($x)) + 1}}}]
+    set result [histogram_dnl $hits]
+    set dnl [dict get $result dnl]
+    set first [dict get $result first]
+    list {*}[lrange $hits 1999 2001] {*}[lmap code {1999 2000 2001} {lindex $dnl $code-$first}] \
+        {*}[keys $result worst_dnl worst_code min_hits min_code missing misses]
+} -match near -result [list 16 0 16 [list [expr {1.0 / 3798}] 1e-12] {-1.0 1e-12} [list [expr {1.0 / 3798}] 1e-12] \
+    {-1.0 1e-12} 2000 0 2000 2000 2000]
+
+test histogram-1.5 {missing code beside a partial end code} -body {
+    keys [histogram_dnl {0 5 0 10 10 10 3 0}] first last missing min_hits
+} -result {2 5 2 0}
+
+test histogram-2.1 {worst DNL negative, in both orders} -body {
+    set hits {5 10 12 10 7 10 3}
+    list {*}[keys [histogram_dnl $hits] worst_code worst_dnl min_hits min_code] \
+        {*}[keys [histogram_dnl [lreverse $hits]] worst_code worst_dnl min_hits min_code]
+} -match near -result {4 {-0.285714 1e-6} 7 4 2 {-0.285714 1e-6} 7 2}
+
+test histogram-2.2 {worst DNL positive, in both orders} -body {
+    set hits {5 10 14 10 7 10 3}
+    list {*}[keys [histogram_dnl $hits] worst_code worst_dnl dnl_lsb] \
+        {*}[keys [histogram_dnl [lreverse $hits]] worst_code worst_dnl dnl_lsb]
+} -match near -result {2 {0.372549 1e-6} {0.372549 1e-6} 4 {0.372549 1e-6} {0.372549 1e-6}}
+
+test histogram-2.3 {codes beyond a DNL limit or under the fewest hits} -body {
+    set hits {5 10 14 10 7 10 3}
+    list [dict get [histogram_dnl $hits 0.3] misses] [dict get [histogram_dnl $hits "" 8] misses] \
+        [dict get [histogram_dnl $hits 0.35 8] misses] [dict get [histogram_dnl $hits 0.5 7] misses]
+} -result {{2 4} 4 {2 4} {}}
+
+test histogram-2.4 {counts with leading zeros are decimal} -body {
+    keys [histogram_dnl {5 010 012 010 3}] mean_hits min_hits
+} -match near -result {{10.666667 1e-6} 10}
+
+test histogram-2.5 {hits that are not counts} -body {
+    histogram_dnl {5 10 -2 10 3}
+} -returnCodes error -result "histogram_dnl: hits '-2' of code 2 are not a whole number"
+
+test histogram-2.6 {ramp that covers too few codes} -body {
+    histogram_dnl {0 0 7 9 0}
+} -returnCodes error -result "histogram_dnl: the ramp hits codes 2 to 3 only, which leaves fewer than 2 codes between the partial end codes"
+
+test histogram-2.7 {no hits at all} -body {
+    histogram_dnl {0 0 0 0}
+} -returnCodes error -result "histogram_dnl: no code has any hits"
+
+test histogram-2.8 {DNL limit that is not a number} -body {
+    histogram_dnl {5 10 12 10 3} 0.5O
+} -returnCodes error -result "histogram_dnl: DNL limit '0.5O' is not a number"
+
+# read_histogram
+
+test histogram-3.1 {file of 4096 rows read back} -body {
+    set path [write_rows ideal.txt [histogram_rows $ideal_hits]]
+    expr {[read_histogram $path] eq $ideal_hits}
+} -result 1
+
+test histogram-3.2 {rows in any order, blank lines skipped} -body {
+    read_histogram [write_rows shuffled.txt "2 7\n\n0 1\n  3   0\n1 12\n"] 4
+} -result {1 12 7 0}
+
+test histogram-4.1 {empty file} -body {
+    read_histogram [file join $cases empty.txt]
+} -returnCodes error -match glob -result "read_histogram: */empty.txt: file is empty"
+
+test histogram-4.2 {garbled count} -body {
+    read_histogram [write_rows garbled.txt "0 3\n1 1O\n2 4\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */garbled.txt: line 2: count '1O' of code 1 is not a whole number"
+
+test histogram-4.3 {count that is not an integer} -body {
+    read_histogram [write_rows fraction.txt "0 3\n1 4.5\n2 4\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */fraction.txt: line 2: count '4.5' of code 1 is not a whole number"
+
+test histogram-4.4 {negative count} -body {
+    read_histogram [write_rows negative.txt "0 3\n1 4\n2 -4\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */negative.txt: line 3: code 2 has a negative count -4"
+
+test histogram-4.5 {missing code} -body {
+    read_histogram [write_rows missing.txt [histogram_rows [lrepeat 4095 9]]]
+} -returnCodes error -match glob -result "read_histogram: */missing.txt: 1 of 4096 codes have no row: 4095"
+
+test histogram-4.6 {repeated code} -body {
+    read_histogram [write_rows repeated.txt "0 3\n1 4\n2 4\n1 5\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */repeated.txt: line 4: code 1 is repeated"
+
+test histogram-4.7 {row with a third field} -body {
+    read_histogram [write_rows three.txt "0 3\n1 4 4\n2 4\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */three.txt: line 2 has 3 fields, a row is a code and its hits"
+
+test histogram-4.8 {code beyond 12 bits} -body {
+    read_histogram [write_rows beyond.txt "[histogram_rows [lrepeat 4096 9]]4096 9\n"]
+} -returnCodes error -match glob -result "read_histogram: */beyond.txt: line 4097: code 4096 lies outside 0 to 4095"
+
+test histogram-4.9 {garbled code} -body {
+    read_histogram [write_rows code.txt "0 3\n1 4\nx2 4\n3 0\n"] 4
+} -returnCodes error -match glob -result "read_histogram: */code.txt: line 3: code 'x2' is not a whole number"
+
+test histogram-4.10 {missing file} -body {
+    read_histogram [file join $cases no_such_histogram.txt]
+} -returnCodes error -match glob -result "read_histogram: */no_such_histogram.txt: no such file"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -14,18 +14,26 @@ module matramp_ctrl_tb;
     logic       recal     = 1'b0;
     logic [5:0] trim_in   = '0;
     logic       trim_load = 1'b0;
-    logic       cmp       = 1'b0;
 
+    real       out;
     wire [5:0] trim;
-    wire       reset, stop, tapsel, cmpen, ramp_valid, cal_done, cal_fault;
+    wire       ramp_valid, cal_done, cal_fault;
     wire [7:0] count;
 
-    matramp_ctrl dut (
+    // OUT is not read here, so the model refreshes it once a clock instead of
+    // every 10 ns, which takes about four fifths off the run time
+    matramp_model #(.REFRESH_STEP(PERIOD * 1.0e-9)) dut (
         .CLK(clk), .RST_N(rst_n), .RUN(run), .RECAL(recal),
-        .TRIM_IN(trim_in), .TRIM_LOAD(trim_load), .CMP(cmp),
-        .TRIM(trim), .RESET(reset), .STOP(stop), .TAPSEL(tapsel), .CMPEN(cmpen),
-        .RAMP_VALID(ramp_valid), .CAL_DONE(cal_done), .CAL_FAULT(cal_fault), .COUNT(count)
+        .TRIM_IN(trim_in), .TRIM_LOAD(trim_load),
+        .OUT(out), .RAMP_VALID(ramp_valid), .CAL_DONE(cal_done), .CAL_FAULT(cal_fault),
+        .TRIM(trim), .COUNT(count)
     );
+
+    // outputs of matramp_ctrl inside the model
+    wire reset  = dut.ctrl.RESET;
+    wire stop   = dut.ctrl.STOP;
+    wire tapsel = dut.ctrl.TAPSEL;
+    wire cmpen  = dut.ctrl.CMPEN;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -60,72 +68,43 @@ module matramp_ctrl_tb;
         return SLOPE_TARGET / (100.0 + right_code);
     endfunction
 
-    // behavioural integrator
-    real  ramp_v0, ramp_t0, ramp_slope, held_v;
-    logic holding = 1'b0;
-
-    function automatic real ramp_at(real t);
-        real v;
-        v = ramp_v0 + ramp_slope * ((t > ramp_t0) ? t - ramp_t0 : 0.0);
-        return (v < ceiling) ? v : ceiling;
-    endfunction
-
-    function automatic real out_now();
-        if (reset !== 1'b0) return start_level;
-        if (holding) return held_v;
-        return ramp_at($realtime);
-    endfunction
-
-    always @(negedge reset) begin
-        ramp_v0    = start_level;
-        ramp_t0    = $realtime + start_delay;
-        ramp_slope = unit_slope * (100 + trim);
-        holding    = 1'b0;
-    end
-
-    always @(posedge reset) holding = 1'b0;
-
-    always @(posedge stop) begin
-        held_v  = out_now();
-        holding = 1'b1;
-    end
-
-    always @(trim) begin
-        if (reset === 1'b0 && !holding) begin
-            if ($realtime > ramp_t0) begin
-                ramp_v0 = ramp_at($realtime);
-                ramp_t0 = $realtime;
-            end
-            ramp_slope = unit_slope * (100 + trim);
-        end
-    end
-
-    // behavioural comparator: cref follows TAPSEL after cref_delay, and the
-    // latch holds its last decision while unclocked
-    logic tap_settled = 1'b0;
-    always @(tapsel) tap_settled <= #(cref_delay) tapsel;
-
-    function automatic real cref_now();
-        return (tap_settled === 1'b1) ? TAP_HIGH : TAP_LOW;
-    endfunction
-
-    // decisions within chatter of the low tap toggle, as a noisy latch would
-    logic last_decision = 1'b0;
-
-    function automatic logic decide(real out, real cref, logic last);
-        if (cref == TAP_LOW && out > TAP_LOW - chatter && out < TAP_LOW + chatter)
-            return !last;
-        return out > cref;
-    endfunction
-
-    task automatic evaluate();
-        last_decision = decide(out_now(), cref_now(), last_decision);
-        cmp <= #(latency) last_decision;
+    // case settings into the model, while RST_N is low. Noise, comparator
+    // offsets and the release step are set to 0, so that every crossing is
+    // known exactly. The model's ramp has no start delay, so the delay is
+    // given as a start level lower by the slope at code 32 times the delay.
+    // That moves a crossing at code 32 by exactly the delay and one at another
+    // code by 132 / (100 + code) times it.
+    task automatic configure();
+        real scale;
+        dut.set_parameter("noise_walk_v", 0.0);
+        dut.set_parameter("noise_out_v", 0.0);
+        dut.set_parameter("reset_step_v", 0.0);
+        dut.set_parameter("tap_low_v", TAP_LOW);
+        dut.set_parameter("tap_high_v", TAP_HIGH);
+        dut.set_parameter("cmp_offset_low_v", 0.0);
+        dut.set_parameter("cmp_offset_high_v", 0.0);
+        dut.set_parameter("ceiling_v", ceiling);
+        dut.set_parameter("start_v", start_level - unit_slope * 132.0 * start_delay);
+        dut.set_parameter("cmp_latency_s", latency * 1.0e-9);
+        dut.cref_delay_s = cref_delay * 1.0e-9;
+        dut.chatter_v    = chatter;
+        dut.cmp_and_gate = and_gate;
+        scale = dut.cf_f * (1.0 + (1.0 + dut.csum_f / dut.cf_f) / dut.opamp_gain);
+        for (int code = 0; code < 64; code++)
+            dut.set_sink(code, unit_slope * 1.0e9 * (100 + code) * scale);
     endtask
 
-    // clock gate that latches CMPEN while CLK is low, or a plain AND gate
-    always @(posedge clk) if (cmpen === 1'b1) evaluate();
-    always @(posedge cmpen) if (and_gate && clk === 1'b1) evaluate();
+    // core node of the model, time in ns
+    function automatic real ramp_at(real t);
+        return dut.core_at(t * 1.0e-9);
+    endfunction
+
+    // the model's latch: decisions within chatter of the low tap toggle
+    function automatic logic decide(real level, real cref, logic last);
+        if (cref == TAP_LOW && level > TAP_LOW - chatter && level < TAP_LOW + chatter)
+            return !last;
+        return level > cref;
+    endfunction
 
     // bookkeeping
     int  checks = 0;
@@ -203,7 +182,7 @@ module matramp_ctrl_tb;
     task automatic predict();
         int   k, k1, k2;
         logic low_seen, decision, last;
-        expect_start_fault = start_level > TAP_LOW;
+        expect_start_fault = dut.start_v > TAP_LOW;
         expect_tap = 1000;
         if (expect_start_fault) begin
             expect_finish = 2;
@@ -451,9 +430,8 @@ module matramp_ctrl_tb;
         #(PERIOD / 8) rst_n = 1'b0;
         #1 check_reset_values("just after RST_N fell");
         repeat (3) @(sampled);
-        cmp = cmp_start;
-        last_decision = cmp_start;
-        tap_settled = 1'b0;
+        configure();
+        dut.preset_comparator(cmp_start);
         #(PERIOD / 4) rst_n = 1'b1;
     endtask
 
@@ -625,9 +603,7 @@ module matramp_ctrl_tb;
         $display("    code %2d  verify count %0d", trim, verify_count);
     endtask
 
-    initial begin
-        defaults();
-        scoreboard_clear();
+    task automatic run_cases();
         #1 rst_n = 1'b0;
         #1 check_reset_values("at power-on");
         case_start_clock = clocks;
@@ -820,12 +796,42 @@ module matramp_ctrl_tb;
         check(cal_fault === 1'b0, "search after a reset inside a ramp");
         hold_reset();
         end_case();
+    endtask
 
+    // RST_N from time 0, then again inside a full ramp
+    task automatic run_reset_test();
+        begin_case("reset_test");
+        rst_n = 1'b0;
+        #1 check_reset_values("at time 0");
+        repeat (4) @(sampled);
+        calibrate_normal();
+        run = 1'b1;
+        wait_since(60);
+        #(PERIOD / 3) rst_n = 1'b0;
+        #1 check_reset_values("just after RST_N fell inside a full ramp");
+        repeat (2) @(sampled);
+        #(PERIOD / 4) rst_n = 1'b1;
+        repeat (20) @(sampled);
+        check(known(), "unknown output after RST_N rose");
+        hold_reset();
+        end_case();
+    endtask
+
+    initial begin
+        string test;
+        if (!$value$plusargs("test=%s", test))
+            test = "cases";
+        defaults();
+        scoreboard_clear();
+        if (test == "reset")
+            run_reset_test();
+        else if (test == "cases")
+            run_cases();
+        else
+            $fatal(1, "matramp_ctrl_tb: unknown test %s", test);
         $display("matramp_ctrl_tb: %0d checks, %0d failures, %0d clocks", checks, failures, clocks);
-        $display("failures = %0d", failures);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        if (failures != 0)
-            $fatal(1, "matramp_ctrl_tb failed");
+        $display("logic: failures = %0d", failures);
+        $display("logic: reset_unknowns = %0d", reset_unknowns);
         $finish;
     end
 

@@ -13,16 +13,18 @@ capacitor it read 208.31 nA again. Nesting the bias and the sink in two levels
 of subcircuits, in the same order, also gave 208.31 nA, so the expansion is
 depth first.
 
-bench::trim_search places the bias first and the sink second, which is the
-order in which matramp_analog expands (xbias leads matramp_analog, xsink leads
-matramp_integrator). A deck that places matramp_analog ahead of every other
-kit device therefore simulates the bias and sink whose currents the trim search
-measured. The top bench does so. The inl, psrr, settle and
+matramp_analog expands the ladder, the comparator and the bias ahead of the
+integrator, whose first instance is the sink, and bench::trim_search places
+the ladder, the comparator, the bias and the sink first in that order (the
+ladder and comparator were moved to the head so that the model bench can
+simulate them alone with the block's draws). A deck that places matramp_analog
+ahead of every other kit device therefore simulates the bias and sink whose
+currents the trim search measured. The top bench does so. The inl, psrr, settle and
 inl_sampled benches place the drivers of bench::digital and bench::clock first,
 so their trim code is picked for other draws than the ones they simulate.
 
 The size of the effect was read on a ramp at code 32 at tt, sample 1, at
-reltol 1e-3:
+reltol 1e-3, before the ladder and comparator were moved to the head:
 
 ===============================================  ===========
 deck                                             duration

@@ -45,8 +45,11 @@ schematics alone. "extracted core" means that the drawn cells (op-amp, sink,
 Cf, sum capacitor, reset and stop switches) entered the run as Magic's
 extraction and the bias, ladder, comparator and output network as schematics.
 signoff's status column says "on the schematic" for every such row, because
-the run mixes the two. Mismatch rows give the worst of their ten samples, or the
-3 sigma figure where the row says so. The table is written by
+the run mixes the two. The rows of the model bench (duration, histogram_dnl,
+histogram_hits, model_agreement) come from the real-number model, fed by block
+simulations of the extracted core at the same corner and sample. Mismatch rows
+give the worst of their samples (ten for the trim rows, five for the
+duration), or the 3 sigma figure where the row says so. The table is written by
 `make results` (doc/results.tcl) from signoff's own report of that run. Rows
 not met, and every part of the specification not built yet, are listed in
 signoff/pending with their reasons. The drawn cells' own configurations
@@ -67,21 +70,21 @@ signoff/pending with their reasons. The drawn cells' own configurations
 | reset_settling | at most 2 us | 0.4062 | 0.9653 | 0.3355 | 1.03 us | extracted core | met on the schematic |
 | supply_current | at most 110 uA | 73.86 |  |  | 36.1 uA | extracted core | met on the schematic |
 | function_tt_span | at least 1 V | 1.026 |  |  | 0.0259 V | extracted core | met on the schematic |
-| function_tt_decision | at least 1  | 1 |  |  | 0 | extracted core | met on the schematic |
+| function_tt_decision | at least 1 | 1 |  |  | 0 | extracted core | met on the schematic |
 | function_span | at least 1 V | 1.026 | 1.035 | 1.021 | 0.0209 V | extracted core | met on the schematic |
-| function_decision | at least 1  | 1 | 1 | 1 | 0 | extracted core | met on the schematic |
+| function_decision | at least 1 | 1 | 1 | 1 | 0 | extracted core | met on the schematic |
 | histogram_dnl | at most 0.05 LSB |  |  |  |  |  | not measured |
-| histogram_hits | at least 200  |  |  |  |  |  | not measured |
+| histogram_hits | at least 200 |  |  |  |  |  | not measured |
 | model_agreement | at most 1 % |  |  |  |  |  | not measured |
-| logic_bench | at most 0  |  |  |  |  |  | not measured |
-| logic_reset | at most 0  |  |  |  |  |  | not measured |
-| flow_violations | at most 0  |  |  |  |  |  | not measured |
+| logic_bench | at most 0 |  |  |  |  |  | not measured |
+| logic_reset | at most 0 |  |  |  |  |  | not measured |
+| flow_violations | at most 0 |  |  |  |  |  | not measured |
 | flow_slack_slow | at least 0 ns |  |  |  |  |  | not measured |
 | flow_slack_fast | at least 0 ns |  |  |  |  |  | not measured |
 | trim_reaches_slow_3sigma | at least 50 us | 62.84 | 72.35 | 52.63 | 2.63 us | extracted core | met on the schematic |
 | trim_reaches_fast_3sigma | at most 50 us | 40.82 | 47.65 | 34.23 | 2.35 us | extracted core | met on the schematic |
-| noise_walk | at most 150 uV | 391.7 | 390 | 388.5 | -242 uV | extracted core | missed on the schematic (stretch) |
-| noise_out | at most 100 uV | 203.6 | 155.8 | 247.3 | -147 uV | extracted core | missed on the schematic (stretch) |
+| noise_walk | at most 150 uV | 391.7 | 390 | 388.5 | -242 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
+| noise_out | at most 100 uV | 203.6 | 155.8 | 247.3 | -147 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
 | inl_sampled | at most 120 uV | 31.38 | 57.87 | 15.55 | 62.1 uV | extracted core | met on the schematic |
 | inl_sampled_sum | at least 0.35 V | 0.3632 | 0.3698 | 0.3563 | 0.00627 V | extracted core | met on the schematic |
 | inl_sampled_tau | at most 40 ns | 29.24 | 38.55 | 22.03 | 1.45 ns | extracted core | met on the schematic |
@@ -92,9 +95,11 @@ signoff/pending with their reasons. The drawn cells' own configurations
 ```
 make             # netlists, the logic's Icarus image, the drawn cells' GDS
 make test        # tcltest cases, the logic testbench, then signoff run, whole
-make results     # the results table above, from the last whole run
+make results     # the results tables above and in doc/datasheet.rst, from the last whole run
 make figures     # pictures of the drawn cells in doc/figures
+make plots       # datasheet plots in doc/figures, from fresh inl, psrr and model runs
 make crossings   # block benches at the crossings of the ranges (outside CI)
+make flow        # matramp_ctrl through the stock OpenROAD flow into build/flow
 ```
 
 `make test` runs `signoff run` on every configuration in signoff/, the drawn
@@ -106,6 +111,44 @@ and does not contain.
 While designing, one bench runs at one corner with
 `signoff sim signoff/matramp.toml BENCH --corner tt`.
 
+## Control logic on sky130hd
+
+matramp_ctrl is placed and routed by the stock OpenROAD-flow-scripts flow on
+sky130hd. `make flow` calls the flow's own Makefile with flow/config.mk as its
+design configuration, and the results, logs and reports go under build/flow
+(FLOW_WORK names another folder). Yosys reads the SystemVerilog through its
+slang front end. The flow repairs timing against the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) libraries of the PDK, with a hold margin of 0.1 ns.
+
+flow/matramp_ctrl.sdc sets the 500 ns clock on CLK, the 5% derates and a 1.0 ns
+limit on transitions. Port delays are 100 ns (max) and 0 ns (min), and they
+count from the mean arrival of the clock at the registers. That arrival exists
+only once the tree is built, so flow/post_cts.tcl reads the SDC again after
+clock tree synthesis and timing is repaired there instead of in the flow's own
+post-CTS step.
+
+The bench benches/flow.tcl runs the whole flow in its run folder, then times
+the routed netlist with the flow's SPEF in OpenSTA, one corner in each
+run. It prints these figures:
+
+| figure | meaning |
+|---|---|
+| violations | violations left by the detailed router, plus nets that break the antenna rule after routing |
+| slack_slow_ns | worse of the setup and hold slacks at the slow corner, with 5% early and late derates |
+| slack_fast_ns | the same at the fast corner |
+| power_uw | power of the logic at tt, 25 C, 1.80 V and 2 MHz |
+
+The activity for the power figure comes from the cases of the logic testbench
+(verif/matramp_ctrl_tb.sv), which runs matramp_ctrl inside the real-number
+model. Ports take it by name, and each register
+whose RTL name survives synthesis takes the activity of its own bit. The state
+register, which synthesis recodes one-hot, is left to OpenSTA's propagation.
+The run folder holds flow_summary.txt with setup and hold apart and the power
+of each group, and the OpenSTA scripts and logs.
+
+Note that the parasitics come from the flow's single nominal extraction at
+every corner, and that the flow's KLayout DRC and LVS targets are not run.
+
 ## Tools
 
 | tool | used for |
@@ -115,8 +158,13 @@ While designing, one bench runs at one corner with
 | xschem | netlists of the leaf cells |
 | Magic with the sky130A device generators | layout of the drawn cells |
 | KLayout's Python module ($PYTHON_EXE) | pictures of the drawn cells |
-| Icarus Verilog 13 | matramp_ctrl in d_cosim and its testbench |
-| tclsh 8.6 with tcllib (math::statistics, math::linearalgebra, csv) | measurement scripts, command benches, tcltest, the results tables |
+| gnuplot with the pngcairo terminal | plots of the datasheet |
+| Icarus Verilog 13 | matramp_ctrl in d_cosim, the real-number model matramp_model, and their testbenches |
+| Verilator 5 | a build of the model's testbench for the histogram record of the model bench |
+| tclsh 8.6 with tcllib (math::statistics, math::linearalgebra, csv, json) | measurement scripts, command benches, tcltest, the results tables |
+| OpenROAD-flow-scripts under FLOW_HOME, sky130hd platform | placement and routing of matramp_ctrl |
+| Yosys with read_slang | synthesis of matramp_ctrl in the flow |
+| OpenROAD and OpenSTA (sta) | the flow's steps, and timing and power of the routed logic in the flow bench |
 | GNU make | the build |
 | sky130A under PDK_ROOT | device models and xschem symbols |
 
@@ -127,11 +175,12 @@ While designing, one bench runs at one corner with
 | xschem/ | leaf cells, one schematic and symbol each |
 | layout/ | Magic Tcl scripts of the drawn cells, and their picture generator |
 | spice/ | upper levels matramp_integrator and matramp_analog |
-| rtl/ | matramp_ctrl and its d_cosim wrapper |
-| verif/ | self-checking testbench of matramp_ctrl |
+| rtl/ | matramp_ctrl, its d_cosim wrapper, and the real-number model matramp_model |
+| verif/ | self-checking testbench of matramp_ctrl around the real-number model, and the model's own testbench |
+| flow/ | OpenROAD-flow-scripts configuration, SDC and post-CTS script of matramp_ctrl |
 | benches/ | ngspice decks and the Tcl command benches; cells/ holds the drawn cells' own benches |
-| measure/ | Tcl measurement package (INL fit, ripple, settling, slope, trim pick) |
+| measure/ | Tcl measurement package (INL fit, ripple, settling, slope, trim pick, histogram DNL) |
 | tests/ | tcltest cases, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | configurations of the block and of each drawn cell, the locked limits and the pending list |
 | crossings/ | configuration of the block benches at the crossings of the ranges |
-| doc/ | design review, design notes, CPU times, crossing results, figures |
+| doc/ | datasheet, design review, model reference, design notes, CPU times, crossing results, figures |
