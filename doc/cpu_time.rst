@@ -46,4 +46,4 @@ the others, and a bench changed since then is timed as it was then.
 
 A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench
 and signoff run on every configuration, planted faults included) took
-135 CPU minutes and 24 minutes of wall time on 8 cores.
+222 CPU minutes and 36 minutes of wall time on 8 cores.

@@ -291,35 +291,35 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
 
    "inl", "inl", "at most 120 uV", "3.308", "4.283", "5.396", "115 uV", "extracted core", "met"
    "inl_stretch", "inl", "at most 60 uV", "3.308", "4.283", "5.396", "54.6 uV", "extracted core", "met (stretch)"
-   "duration", "model", "at least 48.75, at most 51.25 us", "", "", "", "", "", "not measured (open item)"
+   "duration", "model", "at least 48.75, at most 51.25 us", "49.49", "49.52", "49.64", "0.737 us", "model", "met"
    "trim_reaches_slow", "trim", "at least 50 us", "63.54", "73.37", "53.06", "3.06 us", "extracted core", "met"
    "trim_reaches_fast", "trim", "at most 50 us", "40.43", "47.08", "33.97", "2.92 us", "extracted core", "met"
-   "psrr", "psrr", "at most 1.6 mV", "1.179", "1.402", "1.284", "0.198 mV", "extracted core", "met"
-   "psrr_10mhz", "psrr", "at most 1.6 mV", "1.054", "0.8542", "0.7933", "0.546 mV", "extracted core", "met (stretch)"
+   "psrr", "psrr", "at most 1.6 mV", "1.18", "1.402", "1.284", "0.198 mV", "extracted core", "met"
+   "psrr_10mhz", "psrr", "at most 1.6 mV", "1.046", "0.855", "0.7931", "0.554 mV", "extracted core", "met (stretch)"
    "phase_margin", "stability", "at least 55 deg", "71.01", "71.13", "65.25", "10.2 deg", "extracted core", "met"
    "stability_follower", "stability", "at least 55 deg", "70.89", "71.21", "74.5", "15.9 deg", "extracted core", "met"
-   "reset_settling", "settle", "at most 2 us", "0.4062", "0.9653", "0.3355", "1.03 us", "extracted core", "met"
+   "reset_settling", "settle", "at most 2 us", "0.4061", "0.9653", "0.3355", "1.03 us", "extracted core", "met"
    "supply_current", "supply", "at most 110 uA", "73.86", "", "", "36.1 uA", "extracted core", "met"
    "function_tt_span", "top", "at least 1 V", "1.026", "", "", "0.0259 V", "extracted core", "met"
    "function_tt_decision", "top", "at least 1", "1", "", "", "0", "extracted core", "met"
    "function_span", "top", "at least 1 V", "1.026", "1.035", "1.021", "0.0209 V", "extracted core", "met"
    "function_decision", "top", "at least 1", "1", "1", "1", "0", "extracted core", "met"
-   "histogram_dnl", "model", "at most 0.05 LSB", "", "", "", "", "", "not measured (open item)"
-   "histogram_hits", "model", "at least 200", "", "", "", "", "", "not measured (open item)"
-   "model_agreement", "model", "at most 1 %", "", "", "", "", "", "not measured (open item)"
-   "logic_bench", "logic", "at most 0", "", "", "", "", "", "not measured (open item)"
-   "logic_reset", "logic", "at most 0", "", "", "", "", "", "not measured (open item)"
-   "flow_violations", "flow", "at most 0", "", "", "", "", "", "not measured (open item)"
-   "flow_slack_slow", "flow", "at least 0 ns", "", "", "", "", "", "not measured (open item)"
-   "flow_slack_fast", "flow", "at least 0 ns", "", "", "", "", "", "not measured (open item)"
+   "histogram_dnl", "model", "at most 0.05 LSB", "0.03329", "0.02706", "0.04222", "0.00778 LSB", "model", "met"
+   "histogram_hits", "model", "at least 200", "6026", "6108", "6058", "5.83e+03", "model", "met"
+   "model_agreement", "model", "at most 1 %", "0.01548", "0.02896", "0.004667", "0.971 %", "model against extracted core", "met"
+   "logic_bench", "logic", "at most 0", "0", "", "", "0", "RTL on the model", "met"
+   "logic_reset", "logic", "at most 0", "0", "", "", "0", "RTL on the model", "met"
+   "flow_violations", "flow", "at most 0", "0", "", "", "0", "routed logic, extracted", "met"
+   "flow_slack_slow", "flow", "at least 0 ns", "0.6116", "", "", "0.612 ns", "routed logic, extracted", "met"
+   "flow_slack_fast", "flow", "at least 0 ns", "0.1525", "", "", "0.152 ns", "routed logic, extracted", "met"
    "trim_reaches_slow_3sigma", "trim", "at least 50 us", "62.84", "72.35", "52.63", "2.63 us", "extracted core", "met"
    "trim_reaches_fast_3sigma", "trim", "at most 50 us", "40.82", "47.65", "34.23", "2.35 us", "extracted core", "met"
    "noise_walk", "noise", "at most 150 uV", "391.7", "390", "388.5", "-242 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
    "noise_out", "noise", "at most 100 uV", "203.6", "155.8", "247.3", "-147 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
-   "inl_sampled", "inl_sampled", "at most 120 uV", "31.38", "57.87", "15.55", "62.1 uV", "extracted core", "met"
-   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3632", "0.3698", "0.3563", "0.00627 V", "extracted core", "met"
+   "inl_sampled", "inl_sampled", "at most 120 uV", "31.5", "58.23", "16.39", "61.8 uV", "extracted core", "met"
+   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3632", "0.3698", "0.3562", "0.00623 V", "extracted core", "met"
    "inl_sampled_tau", "inl_sampled", "at most 40 ns", "29.24", "38.55", "22.03", "1.45 ns", "extracted core", "met"
-   "logic_power", "flow", "none, uW", "", "", "", "", "", "not measured"
+   "logic_power", "flow", "none, uW", "15.01", "", "", "", "routed logic, extracted", "printed"
 
 .. end of results table
 
@@ -423,20 +423,6 @@ release is cut while one stands. The list is copied from signoff/pending by
 
 .. open items: written by doc/results.tcl from signoff/pending
 
-.. csv-table:: Rows of the specification not met or not built
-   :header: item, state
-   :widths: 25, 75
-
-   "matramp:spec:duration", "not built. The duration after the full trim search is judged on the real-number model matramp_model, fed by block simulations of the same corner and sample, and that model does not exist yet."
-   "matramp:spec:histogram_dnl", "not built. The histogram test runs on the real-number model, which does not exist yet."
-   "matramp:spec:histogram_hits", "not built. The histogram test runs on the real-number model, which does not exist yet."
-   "matramp:spec:model_agreement", "not built. The row compares the model's duration with the transistors' at a fixed trim code, and there is no model yet."
-   "matramp:spec:logic_bench", "not built. The self-checking bench is to run around the real-number model, which does not exist yet. The Icarus testbench of matramp_ctrl with its own behavioural ramp is a different bench; it runs in make test-logic and passes."
-   "matramp:spec:logic_reset", "not built as a signoff bench. The Icarus reset test (no unknown output while RST_N is low and after it) runs in make test-logic with 0 unknowns, but no bench named logic prints its figure to signoff yet."
-   "matramp:spec:flow_violations", "not built. The stock OpenROAD flow on matramp_ctrl and its short script are not written yet."
-   "matramp:spec:flow_slack_slow", "not built. The stock OpenROAD flow on matramp_ctrl and its short script are not written yet."
-   "matramp:spec:flow_slack_fast", "not built. The stock OpenROAD flow on matramp_ctrl and its short script are not written yet."
-
 .. csv-table:: Rows that the tool cannot judge on this design
    :header: item, state
    :widths: 25, 75
@@ -447,24 +433,15 @@ release is cut while one stands. The list is copied from signoff/pending by
    :header: item, state
    :widths: 25, 75
 
-   "noise_walk", "missed. The sink's random walk at 50 us is estimated at about 376 uV rms at every corner (noise bench, .noise over 10 Hz to 100 MHz) against 150 uV. The bias chain's noise, 2.7 times the sink's own shot noise at 10 kHz, reaches the sink unfiltered; a low-pass on nbias below 5 kHz has not been built."
-   "noise_out", "missed. The op-amp and its output network put an estimated 183, 143 and 237 uV rms on OUT at tt, ss_cold and ff_hot (noise bench, 100 Hz to 100 MHz) against 100 uV. The input pair is in weak inversion, but the folding sinks and the sum capacitor's noise gain of two remain."
-   "stretch_model_agreement", "not built. The model's duration against the transistors' at a fixed trim code within 1% needs the real-number model."
+   "noise_walk", "missed. The sink's random walk at 50 us is estimated at 392, 390 and 389 uV rms at tt, ss_cold and ff_hot (noise bench, .noise over 10 Hz to 100 MHz) against 150 uV. The bias chain's noise, 2.7 times the sink's own shot noise at 10 kHz, reaches the sink unfiltered; a low-pass on nbias below 5 kHz has not been built."
+   "noise_out", "missed. The op-amp and its output network put an estimated 204, 156 and 247 uV rms on OUT at tt, ss_cold and ff_hot (noise bench, 100 Hz to 100 MHz) against 100 uV. The input pair is in weak inversion, but the folding sinks and the sum capacitor's noise gain of two remain."
 
-.. csv-table:: Cells not built
+.. csv-table:: Later work, not built
    :header: item, state
    :widths: 25, 75
 
-   "model", "not built. matramp_model in real-number SystemVerilog, with its parameters taken from block simulations of the same corner and sample, does not exist yet."
    "later_falling_ramp", "not built. The specification names the falling ramp for triangle stimulus as later work."
    "later_tally_counters", "not built. The specification names on-chip tally counters for the histogram as later work."
-
-.. csv-table:: Planted faults not built
-   :header: item, state
-   :widths: 25, 75
-
-   "fault_model", "not planted. The second circuit fault must move a figure of the model, and there is no model yet."
-   "fault_logic", "not planted. It is to be aimed at the logic bench around the model, which is not built."
 
 .. csv-table:: Budgets of the plan missed in block benches, which no row of the specification holds
    :header: item, state
@@ -474,11 +451,18 @@ release is cut while one stands. The list is copied from signoff/pending by
    "budget_bias_vds", "missed at ss_cold. The sink's lower devices sit at 0.179 V of drain-source voltage at ss, -40 C and 1.62 V against the plan's 0.20 V (bias bench and make crossings, schematic bias and drawn sink). The sink is in weak inversion and still saturated there: its current moves by -0.011% between 0.40 and 0.35 V of the summing node at that corner (sink bench)."
    "budget_opamp_current", "missed. The op-amp draws about 70 uA at tt against the plan's 45 uA (20 uA first stage and bias, 25 uA output stage; opamp cell bench, drawn cell). A tail of 20 uA sets the loop's bandwidth and a class-AB quiescent current near 24 uA keeps the sampled INL low. The supply row, 110 uA at tt, is met."
    "budget_stop_switch_restart", "missed at ff_hot by 0.2 uV. The restart step reads -2.8, -3.1 and -20.2 uV at tt, ss_cold and ff_hot (stop_switch bench, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
+   "budget_cpu_whole_run", "missed on 8 loaded cores. The whole .ci/run on a clean clone took 222 CPU minutes and 36 minutes of wall time on 8 cores against the plan's 150 CPU minutes. Every ngspice run ran about 1.5 to 2 times longer there than when a few run side by side (top 1020 to 1139 s against 541 to 565 s), and the CPU-time table, from runs three at a time on an earlier day, gives 133 CPU minutes for the block's benches. The machine itself ran slower that day: the supply bench at tt took 394 s of CPU in the table and 629 and 695 s the same evening with two runs at once, with the block's instances in the new and the old order alike, so the order is not the cause. The budget is to be measured again on an idle machine, and the block's benches are to be timed one at a time before any is cut."
 
 .. csv-table:: Bench hazards found and not yet mended
    :header: item, state
    :widths: 25, 75
 
-   "bench_mismatch_order", "open. ngspice draws each device's mismatch in the order of the deck, and the inl, psrr, settle and inl_sampled benches place their driver transistors ahead of matramp_analog, while the trim search places the bias first. Under a mismatch sample their trim code would be picked for other draws than the ones they simulate (a ramp at code 32, tt, sample 1 read 49.598 us against 48.700 us with the block first). These benches run at the nominal corners alone, without mismatch, so no row of this run is moved. The drivers are to follow the block in those decks."
+   "bench_mismatch_order", "open. ngspice draws each device's mismatch in the order of the deck, and the inl, psrr, settle and inl_sampled benches place their driver transistors ahead of matramp_analog, while the trim search repeats the block's own head (ladder, comparator, bias, then the sink). Under a mismatch sample their trim code would be picked for other draws than the ones they simulate. These benches run at the nominal corners alone, without mismatch, so no row of this run is moved. The drivers are to follow the block in those decks, as they do in the model bench."
+
+.. csv-table:: Codes that the histogram test does not judge
+   :header: item, state
+   :widths: 25, 75
+
+   "histogram_low_codes", "not judged. RAMP_VALID opens one clock after release, when OUT is near 0.409 V, so codes 0 to 41 of the ideal quantizer over 0.40 to 1.40 V (0.400 to 0.410 V) are not crossed in full by every ramp of the model bench's histogram, and code 4095 takes every sample above 1.40 V. The rows histogram_dnl and histogram_hits judge codes 42 to 4094 at every corner. A ramp whose valid window opens at 0.40 V would need RAMP_VALID at release, on the reset step's settling."
 
 .. end of open items

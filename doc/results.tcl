@@ -193,7 +193,7 @@ proc margin {limit values} {
             continue
         }
         foreach value $values {
-            set distance [expr {$sign * ($value - $bound)}]
+            set distance [expr {$sign * ($value - $bound) + 0.0}]
             if {$margin eq "" || $distance < $margin} {
                 set margin $distance
             }
@@ -276,6 +276,10 @@ dict for {name row} $rows {
     set unit [dict get $row unit]
     set distance [margin [dict get $row limit] $worst]
     if {$distance ne ""} {
+        # a value at the limit reads 0, not -0
+        if {$distance == 0} {
+            set distance 0
+        }
         set distance [string trim "[format %.3g $distance] $unit"]
     }
     set from [join [lsort -unique $netlists] { and }]
