@@ -148,6 +148,46 @@ proc bench::note {text} {
     puts stderr $text
 }
 
+# a SystemVerilog testbench for Icarus; the model goes first among the files,
+# so that its timescale holds for matramp_ctrl too
+proc bench::iverilog {tag top image files} {
+    variable root
+    set sources [lmap file $files {file join $root $file}]
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$sources 2>@1} message]} {
+        error "$tag: iverilog failed: $message"
+    }
+    return $image
+}
+
+# one run of a testbench into NAME.log: its "TAG: KEY = VALUE" lines, each at
+# most once, and its FAIL lines, or an error on a failed run or a fatal line
+proc bench::testbench {tag name command} {
+    set log [file join [bench::dir] $name.log]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "$tag: the $name run failed ($message), see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    set fails {}
+    foreach line [split $text \n] {
+        if {[regexp {^(FATAL|ERROR|VVP ERROR|%Error)} $line]} {
+            error "$tag: the $name run reported '$line', see $log"
+        }
+        if {[regexp {^FAIL } $line]} {
+            lappend fails $line
+        }
+        if {[regexp "^$tag: (\\S+) = (\\S+)\$" $line -> key value]} {
+            if {[dict exists $values $key]} {
+                error "$tag: the $name run printed $key twice, see $log"
+            }
+            dict set values $key $value
+        }
+    }
+    dict create values $values fails $fails log $log
+}
+
 # sink current of every trim code at the virtual ground, and the feedback capacitor
 
 # The ladder, comparator, bias and sink lead the deck as they lead
@@ -259,8 +299,8 @@ proc bench::after {wave time} {
 proc bench::drivers {} {
     return {
 .subckt driver in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 .ends driver
 }
 }

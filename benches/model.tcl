@@ -502,38 +502,17 @@ wrdata model_integrator.txt v(xdut.core) v(out) v(rst)
 # Icarus runs the search and the fixed code, the Verilator build of the same
 # testbench (make model) the long histogram record
 proc model::compile {} {
-    set image [file join [bench::dir] matramp_model_tb.vvp]
-    set sources [lmap file {rtl/matramp_model.sv rtl/matramp_ctrl.sv verif/matramp_model_tb.sv} {
-        file join $bench::root $file
-    }]
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s matramp_model_tb -o $image {*}$sources 2>@1} message]} {
-        error "model: iverilog failed: $message"
-    }
-    return $image
+    bench::iverilog model matramp_model_tb [file join [bench::dir] matramp_model_tb.vvp] \
+        {rtl/matramp_model.sv rtl/matramp_ctrl.sv verif/matramp_model_tb.sv}
 }
 
 # one run of the testbench, its "model: NAME = VALUE" lines as a dict
 proc model::simulate {name command} {
-    set log [file join [bench::dir] $name.log]
-    if {[catch {exec {*}$command > $log 2>@1} message]} {
-        error "model: the $name run failed ($message), see $log"
+    set run [bench::testbench model $name $command]
+    if {[llength [dict get $run fails]]} {
+        error "model: the $name run reported '[lindex [dict get $run fails] 0]', see [dict get $run log]"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(FATAL|ERROR|VVP ERROR|FAIL|%Error)} $line]} {
-            error "model: the $name run reported '$line', see $log"
-        }
-        if {[regexp {^model: (\S+) = (\S+)$} $line -> key value]} {
-            if {[dict exists $values $key]} {
-                error "model: the $name run printed $key twice, see $log"
-            }
-            dict set values $key $value
-        }
-    }
-    return $values
+    dict get $run values
 }
 
 proc model::value {values key name} {

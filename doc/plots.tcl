@@ -56,13 +56,6 @@ proc run_file {bench corner name} {
     return $path
 }
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -77,7 +70,7 @@ proc read_parameters {path} {
     set parameters [dict create]
     set currents [lrepeat 64 ""]
     set line 0
-    foreach record [split [read_text $path] \n] {
+    foreach record [split [::matramp::measure::read_text $path "plots: $path"] \n] {
         incr line
         set fields [regexp -all -inline {\S+} $record]
         if {![llength $fields] || [string match #* [lindex $fields 0]]} {
@@ -244,7 +237,7 @@ set folder [run_folder model tt]
 set histogram [file join $folder model_hist.txt]
 if {[file exists $histogram]} {
     set source "histogram of the model bench"
-    set message [read_text [file join $folder model_histogram.log]]
+    set message [::matramp::measure::read_text [file join $folder model_histogram.log] plots]
 } else {
     if {![file executable $testbench]} {
         error "plots: the model run at tt ($folder) has no model_hist.txt, and there is no model testbench $testbench to make one (make model)"
