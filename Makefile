@@ -112,11 +112,17 @@ test-results:
 CONFIGS := $(filter-out signoff/matramp.toml,$(sort $(wildcard signoff/*.toml))) signoff/matramp.toml
 CONFIGS := $(filter-out signoff/matramp.limits.toml,$(CONFIGS))
 
+# at most four runs at once: on the shared machine an ngspice run took up to 1.5
+# times its CPU time with five others beside it, and the longest benches (top,
+# psrr, inl_sampled) have 20-minute time-outs (see the note on the top bench's
+# run time); a 2-core machine runs two
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: all
 	@mkdir -p $(BUILD)
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); start=$$(date +%s); \
-	  signoff run $$config 2>&1 | tee $(BUILD)/signoff-$$name.log; \
+	  signoff run -j $(JOBS) $$config 2>&1 | tee $(BUILD)/signoff-$$name.log; \
 	  result=$${PIPESTATUS[0]}; \
 	  echo "signoff run $$name wall time: $$(( $$(date +%s) - start )) s"; \
 	  tail -n 1 $(BUILD)/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || result=1; \

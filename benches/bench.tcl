@@ -274,7 +274,9 @@ rbias ibias 0 1g
 "
 }
 
-# the analog block with the logic's input and the sampling load on OUT
+# the analog block with the logic's input and the sampling load on OUT. It
+# goes ahead of the drivers' instances in every deck: ngspice draws mismatch
+# in the order of the deck, so the block then draws what the trim search drew
 proc bench::dut {{load "cload out 0 2p"}} {
     return "
 xdut out vref ibias clk trim5 trim4 trim3 trim2 trim1 trim0 rst stop tapsel cmpen cmp vdd 0 matramp_analog

@@ -15,8 +15,8 @@ if {[info exists ::env(MATRAMP_INL_CHECK)]} {
 
 bench::deck inl "matramp ramp linearity" [string cat \
     ".options reltol=$reltol vntol=1e-7 abstol=1e-14\n" \
-    [bench::drivers] [bench::sources] [bench::clock clk] [bench::trim_inputs $code] \
-    [bench::ramp_inputs $sequence] [bench::dut] \
+    [bench::drivers] [bench::sources] [bench::dut] [bench::clock clk] [bench::trim_inputs $code] \
+    [bench::ramp_inputs $sequence] \
     [string map [list @STEP@ $step @END@ [dict get $sequence end]] {
 .save v(out)
 .tran 5n @END@ 0 @STEP@

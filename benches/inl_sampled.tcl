@@ -45,9 +45,9 @@ append load "vmark mark 0 pwl([join $marks { }])\nrmark mark 0 1g\n"
 bench::deck inl_sampled "matramp ramp linearity into the ADC's sampler" [string cat \
     ".options reltol=1e-5 vntol=1e-7 abstol=1e-14\n" \
     ".include [file join $bench::root benches adc_sampler.sp]\n" \
-    [bench::drivers] [bench::sources] [bench::clock clk] [bench::trim_inputs $code] \
+    [bench::drivers] [bench::sources] [bench::dut $load] [bench::clock clk] [bench::trim_inputs $code] \
     [bench::ramp_inputs $sequence] [bench::digital phi phi $phi_events] \
-    [bench::digital clr clr $clear_events] [bench::dut $load] \
+    [bench::digital clr clr $clear_events] \
     [string map [list @END@ [dict get $sequence end]] {
 .save v(out) v(held) v(xdut.xintegrator.sum)
 .tran 2n @END@ 0 10n

@@ -20,7 +20,7 @@ set stimulus [string cat \
     [bench::digital cmpen cmpen [list {0 0} [list [expr {$reset - 2.0e-6}] 1] [list $reset 0]]]]
 
 bench::deck settle "matramp reset settling after a trial ramp" [string cat \
-    [bench::drivers] [bench::sources] [bench::clock clk] [bench::trim_inputs $code] $stimulus [bench::dut] \
+    [bench::drivers] [bench::sources] [bench::dut] [bench::clock clk] [bench::trim_inputs $code] $stimulus \
     [string map [list @END@ $end] {
 .save v(out)
 .tran 2n @END@ 0 50n

@@ -23,25 +23,25 @@ frequencies as two ngspice runs side by side, so its figure is their sum.
    comparator, 219 s, 227 s, 217 s, 0 + 0 / 0 + 0 / 0 + 0, 0.0
    ladder, 102 s, 108 s, 120 s, 0 + 0 / 0 + 0 / 0 + 0, 0.0
    stability, 34 s, 62 s, 43 s, 1 + 0 / 1 + 0 / 1 + 0, 2.3
-   settle, 138 s, 116 s, 110 s, 1 + 0 / 1 + 0 / 1 + 0, 6.1
+   settle, 147 s, 162 s, 146 s, 1 + 0 / 1 + 0 / 1 + 0, 7.6
    noise, 9 s, 10 s, 9 s, 1 + 0 / 1 + 0 / 1 + 0, 0.5
    supply, 394 s, 375 s, 385 s, 1 + 0 / 0 + 0 / 0 + 0, 6.6
    trim, 23 s + 9 s, 24 s + 9 s, 19 s + 8 s, 0 + 10 / 0 + 10 / 0 + 10, 4.3
-   top, 565 s, 541 s, 556 s, 1 + 0 / 1 + 0 / 1 + 0, 27.7
-   inl, 215 s, 209 s, 208 s, 1 + 0 / 1 + 0 / 1 + 0, 10.5
-   psrr, 754 s, 782 s, 745 s, 1 + 0 / 1 + 0 / 1 + 0, 38.0
-   inl_sampled, 426 s, 470 s, 468 s, 1 + 0 / 1 + 0 / 1 + 0, 22.7
+   top, 533 s, 563 s, 615 s, 1 + 0 / 1 + 0 / 1 + 0, 28.5
+   inl, 245 s, 297 s, 314 s, 1 + 0 / 1 + 0 / 1 + 0, 14.3
+   psrr, 865 s, 927 s, 889 s, 1 + 0 / 1 + 0 / 1 + 0, 44.7
+   inl_sampled, 708 s, 692 s, 717 s, 1 + 0 / 1 + 0 / 1 + 0, 35.3
    model, 74 s + 32 s, 75 s + 36 s, 70 s + 32 s, 1 + 5 / 1 + 5 / 1 + 5, 12.1
    logic, 2 s, , , 1 + 0 / 0 + 0 / 0 + 0, 0.0
    flow, 149 s, , , 1 + 0 / 0 + 0 / 0 + 0, 2.5
 
 The benches that no row uses (runs 0) are not run by the whole signoff run.
 Their time is given for the crossing runs. The benches of the block come to
-133 CPU minutes of the whole run. The drawn cells' own configurations
+159 CPU minutes of the whole run. The drawn cells' own configurations
 (extraction, DRC, LVS and their cell benches) and the planted faults are not
 in the table.
 
-The times of bias, sink, opamp, reset_switch, stop_switch, comparator, ladder, stability, settle, noise, supply, top, inl, psrr, inl_sampled come from earlier runs of the generator than
+The times of bias, sink, opamp, reset_switch, stop_switch, comparator, ladder, stability, noise, supply, trim, model, logic, flow come from earlier runs of the generator than
 the others, and a bench changed since then is timed as it was then.
 
 A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They
 worked concrete cases through it and reported only faults they could show. The
 table keeps each fault with the case that shows it, its severity, the fix taken
-into the design and the test or run that now covers it. Rows from R25 on were
-found while the model bench was built.
+into the design and the test or run that now covers it. Rows R25 to R29 were
+found while the model bench was built, and R30 by a whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,14 @@ The plan was changed for each, as follows.
      - serious
      - The agreement's transistor ramp runs through matramp_analog.
      - The planted fault trim_bits_swapped, caught by model_agreement.
+   * - R30
+     - The top bench's clocked comparator sets about 190 time points a clock
+       period through the trial and verify ramps. At tt it took 827 s of CPU
+       beside two other runs and 1164 s of wall time in a run of the whole spec
+       on 8 cores, against a 20-minute time-out, and a whole CI run failed on
+       the spec check.
+     - serious
+     - The top and psrr decks take chgtol=3e-14, which moves OUT by 3 uV and
+       the ripple by 1.5 uV at most at tt, and top ends at 155 us.
+     - The note on the top bench's run time; doc/cpu_time.rst; the whole CI
+       run.

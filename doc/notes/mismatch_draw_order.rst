@@ -19,9 +19,10 @@ the ladder, the comparator, the bias and the sink first in that order (the
 ladder and comparator were moved to the head so that the model bench can
 simulate them alone with the block's draws). A deck that places matramp_analog
 ahead of every other kit device therefore simulates the bias and sink whose
-currents the trim search measured. The top bench does so. The inl, psrr, settle and
-inl_sampled benches place the drivers of bench::digital and bench::clock first,
-so their trim code is picked for other draws than the ones they simulate.
+currents the trim search measured. The top and model benches do so. The inl,
+psrr, settle and inl_sampled benches first placed the drivers of bench::digital
+and bench::clock ahead of it, so their trim code was picked for other draws
+than the ones they simulated; they now place the block (bench::dut) first too.
 
 The size of the effect was read on a ramp at code 32 at tt, sample 1, at
 reltol 1e-3, before the ladder and comparator were moved to the head:
@@ -35,7 +36,12 @@ matramp_analog placed first                      48.700 us
 22 driver transistors placed ahead of it         49.598 us
 ===============================================  ===========
 
-The ramps of those four benches still cover the fit window, but their
-durations can be off the 50 us target by the bias chain's mismatch.
-They run at the nominal corners alone, so no row is moved today, and the fix
-(the drivers placed after the block) is listed in signoff/pending.
+With the drivers ahead, the ramps of those four benches still covered the fit
+window, but their durations could be off the 50 us target by the bias chain's
+mismatch. They run at the nominal corners alone, so no row of the whole run
+moved; the block now leads their decks as well.
+
+After the change the inl bench was run at tt with two mismatch samples (signoff
+sim with --samples 2). Its fitted slope read 0.019869 and 0.019890 V/us against
+the 0.01988 and 0.0199 V/us of the trim search in the same runs, the same 0.05%
+below as in the nominal run (0.019921 against 0.01993 V/us).
