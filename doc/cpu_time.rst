@@ -46,4 +46,5 @@ the others, and a bench changed since then is timed as it was then.
 
 A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench
 and signoff run on every configuration, planted faults included) took
-222 CPU minutes and 36 minutes of wall time on 8 cores.
+138 CPU minutes and 38 minutes of wall time on 8 cores,
+with 4 signoff jobs at once.

@@ -198,16 +198,18 @@ if {[llength $earlier]} {
         "the others, and a bench changed since then is timed as it was then."
 }
 # the whole CI run, timed from outside: /usr/bin/time -f 'ci cpu %U %S wall %e'
-# on .ci/run, with a line 'cores N' added
+# on .ci/run, with lines 'cores N' and 'jobs N' (signoff's -j) added
 set whole [file join $root build cpu whole_run.time]
 if {[file exists $whole]} {
     if {![regexp {ci cpu ([0-9.]+) ([0-9.]+) wall ([0-9.]+)} [slurp $whole] -> user system wall]
-        || ![regexp {cores ([0-9]+)} [slurp $whole] -> cores]} {
+        || ![regexp {cores ([0-9]+)} [slurp $whole] -> cores]
+        || ![regexp {jobs ([0-9]+)} [slurp $whole] -> jobs]} {
         error "cpu_times: $whole is garbled"
     }
     lappend lines "" "A whole .ci/run on a clean clone (build, tcltest cases, the logic testbench" \
         "and signoff run on every configuration, planted faults included) took" \
-        "[format %.0f [expr {($user + $system) / 60}]] CPU minutes and [format %.0f [expr {$wall / 60}]] minutes of wall time on $cores cores."
+        "[format %.0f [expr {($user + $system) / 60}]] CPU minutes and [format %.0f [expr {$wall / 60}]] minutes of wall time on $cores cores," \
+        "with $jobs signoff jobs at once."
 }
 if {[llength $failures]} {
     lappend lines "" "These runs exited non-zero, because a row missed or the run failed (their logs" \

@@ -289,16 +289,16 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
 .. csv-table::
    :header: row, bench, limit, tt, ss_cold, ff_hot, margin, from, status
 
-   "inl", "inl", "at most 120 uV", "3.308", "4.283", "5.396", "115 uV", "extracted core", "met"
-   "inl_stretch", "inl", "at most 60 uV", "3.308", "4.283", "5.396", "54.6 uV", "extracted core", "met (stretch)"
+   "inl", "inl", "at most 120 uV", "3.307", "4.283", "5.397", "115 uV", "extracted core", "met"
+   "inl_stretch", "inl", "at most 60 uV", "3.307", "4.283", "5.397", "54.6 uV", "extracted core", "met (stretch)"
    "duration", "model", "at least 48.75, at most 51.25 us", "49.49", "49.52", "49.64", "0.737 us", "model", "met"
    "trim_reaches_slow", "trim", "at least 50 us", "63.54", "73.37", "53.06", "3.06 us", "extracted core", "met"
    "trim_reaches_fast", "trim", "at most 50 us", "40.43", "47.08", "33.97", "2.92 us", "extracted core", "met"
-   "psrr", "psrr", "at most 1.6 mV", "1.18", "1.402", "1.284", "0.198 mV", "extracted core", "met"
-   "psrr_10mhz", "psrr", "at most 1.6 mV", "1.046", "0.855", "0.7931", "0.554 mV", "extracted core", "met (stretch)"
+   "psrr", "psrr", "at most 1.6 mV", "1.178", "1.403", "1.287", "0.197 mV", "extracted core", "met"
+   "psrr_10mhz", "psrr", "at most 1.6 mV", "1.047", "0.8608", "0.7985", "0.553 mV", "extracted core", "met (stretch)"
    "phase_margin", "stability", "at least 55 deg", "71.01", "71.13", "65.25", "10.2 deg", "extracted core", "met"
    "stability_follower", "stability", "at least 55 deg", "70.89", "71.21", "74.5", "15.9 deg", "extracted core", "met"
-   "reset_settling", "settle", "at most 2 us", "0.4061", "0.9653", "0.3355", "1.03 us", "extracted core", "met"
+   "reset_settling", "settle", "at most 2 us", "0.4062", "0.9654", "0.3355", "1.03 us", "extracted core", "met"
    "supply_current", "supply", "at most 110 uA", "73.86", "", "", "36.1 uA", "extracted core", "met"
    "function_tt_span", "top", "at least 1 V", "1.026", "", "", "0.0259 V", "extracted core", "met"
    "function_tt_decision", "top", "at least 1", "1", "", "", "0", "extracted core", "met"
@@ -316,8 +316,8 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
    "trim_reaches_fast_3sigma", "trim", "at most 50 us", "40.82", "47.65", "34.23", "2.35 us", "extracted core", "met"
    "noise_walk", "noise", "at most 150 uV", "391.7", "390", "388.5", "-242 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
    "noise_out", "noise", "at most 100 uV", "203.6", "155.8", "247.3", "-147 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
-   "inl_sampled", "inl_sampled", "at most 120 uV", "31.5", "58.23", "16.39", "61.8 uV", "extracted core", "met"
-   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3632", "0.3698", "0.3562", "0.00623 V", "extracted core", "met"
+   "inl_sampled", "inl_sampled", "at most 120 uV", "31.33", "58.23", "15.23", "61.8 uV", "extracted core", "met"
+   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3632", "0.3697", "0.3562", "0.00624 V", "extracted core", "met"
    "inl_sampled_tau", "inl_sampled", "at most 40 ns", "29.24", "38.55", "22.03", "1.45 ns", "extracted core", "met"
    "logic_power", "flow", "none, uW", "15.01", "", "", "", "routed logic, extracted", "printed"
 
@@ -451,13 +451,6 @@ release is cut while one stands. The list is copied from signoff/pending by
    "budget_bias_vds", "missed at ss_cold. The sink's lower devices sit at 0.179 V of drain-source voltage at ss, -40 C and 1.62 V against the plan's 0.20 V (bias bench and make crossings, schematic bias and drawn sink). The sink is in weak inversion and still saturated there: its current moves by -0.011% between 0.40 and 0.35 V of the summing node at that corner (sink bench)."
    "budget_opamp_current", "missed. The op-amp draws about 70 uA at tt against the plan's 45 uA (20 uA first stage and bias, 25 uA output stage; opamp cell bench, drawn cell). A tail of 20 uA sets the loop's bandwidth and a class-AB quiescent current near 24 uA keeps the sampled INL low. The supply row, 110 uA at tt, is met."
    "budget_stop_switch_restart", "missed at ff_hot by 0.2 uV. The restart step reads -2.8, -3.1 and -20.2 uV at tt, ss_cold and ff_hot (stop_switch bench, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
-   "budget_cpu_whole_run", "missed on 8 loaded cores. The whole .ci/run on a clean clone took 222 CPU minutes and 36 minutes of wall time on 8 cores against the plan's 150 CPU minutes. Every ngspice run ran about 1.5 to 2 times longer there than when a few run side by side (top 1020 to 1139 s against 541 to 565 s), and the CPU-time table, from runs three at a time on an earlier day, gives 133 CPU minutes for the block's benches. The machine itself ran slower that day: the supply bench at tt took 394 s of CPU in the table and 629 and 695 s the same evening with two runs at once, with the block's instances in the new and the old order alike, so the order is not the cause. The budget is to be measured again on an idle machine, and the block's benches are to be timed one at a time before any is cut."
-
-.. csv-table:: Bench hazards found and not yet mended
-   :header: item, state
-   :widths: 25, 75
-
-   "bench_mismatch_order", "open. ngspice draws each device's mismatch in the order of the deck, and the inl, psrr, settle and inl_sampled benches place their driver transistors ahead of matramp_analog, while the trim search repeats the block's own head (ladder, comparator, bias, then the sink). Under a mismatch sample their trim code would be picked for other draws than the ones they simulate. These benches run at the nominal corners alone, without mismatch, so no row of this run is moved. The drivers are to follow the block in those decks, as they do in the model bench."
 
 .. csv-table:: Codes that the histogram test does not judge
    :header: item, state

@@ -73,3 +73,10 @@ this shared machine a run's CPU time grows with the runs beside it, and the
 whole CI run used to start as many signoff jobs as there are cores. The
 Makefile now starts four at most (two on a 2-core machine), so that the
 longest runs keep well inside their 20-minute time-outs.
+
+The whole CI run on a clean clone after these changes, with four signoff jobs
+at once on 8 cores, passed in 38 minutes of wall time and 138 CPU minutes,
+against 36 minutes and 222 CPU minutes with eight jobs before them. In it top
+took 436 to 555 s of wall time, psrr 319 to 337 s and inl 189 to 217 s, against
+993 to 1164 s, 941 to 967 s and 325 to 385 s in the spec run of eight jobs on
+the commit before.

@@ -58,16 +58,16 @@ signoff/pending with their reasons. The drawn cells' own configurations
 <!-- results table: written by doc/results.tcl from the whole signoff run -->
 | row | limit | tt | ss_cold | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|
-| inl | at most 120 uV | 3.308 | 4.283 | 5.396 | 115 uV | extracted core | met on the schematic |
-| inl_stretch | at most 60 uV | 3.308 | 4.283 | 5.396 | 54.6 uV | extracted core | met on the schematic (stretch) |
+| inl | at most 120 uV | 3.307 | 4.283 | 5.397 | 115 uV | extracted core | met on the schematic |
+| inl_stretch | at most 60 uV | 3.307 | 4.283 | 5.397 | 54.6 uV | extracted core | met on the schematic (stretch) |
 | duration | at least 48.75, at most 51.25 us | 49.49 | 49.52 | 49.64 | 0.737 us | model | met on the schematic |
 | trim_reaches_slow | at least 50 us | 63.54 | 73.37 | 53.06 | 3.06 us | extracted core | met on the schematic |
 | trim_reaches_fast | at most 50 us | 40.43 | 47.08 | 33.97 | 2.92 us | extracted core | met on the schematic |
-| psrr | at most 1.6 mV | 1.18 | 1.402 | 1.284 | 0.198 mV | extracted core | met on the schematic |
-| psrr_10mhz | at most 1.6 mV | 1.046 | 0.855 | 0.7931 | 0.554 mV | extracted core | met on the schematic (stretch) |
+| psrr | at most 1.6 mV | 1.178 | 1.403 | 1.287 | 0.197 mV | extracted core | met on the schematic |
+| psrr_10mhz | at most 1.6 mV | 1.047 | 0.8608 | 0.7985 | 0.553 mV | extracted core | met on the schematic (stretch) |
 | phase_margin | at least 55 deg | 71.01 | 71.13 | 65.25 | 10.2 deg | extracted core | met on the schematic |
 | stability_follower | at least 55 deg | 70.89 | 71.21 | 74.5 | 15.9 deg | extracted core | met on the schematic |
-| reset_settling | at most 2 us | 0.4061 | 0.9653 | 0.3355 | 1.03 us | extracted core | met on the schematic |
+| reset_settling | at most 2 us | 0.4062 | 0.9654 | 0.3355 | 1.03 us | extracted core | met on the schematic |
 | supply_current | at most 110 uA | 73.86 |  |  | 36.1 uA | extracted core | met on the schematic |
 | function_tt_span | at least 1 V | 1.026 |  |  | 0.0259 V | extracted core | met on the schematic |
 | function_tt_decision | at least 1 | 1 |  |  | 0 | extracted core | met on the schematic |
@@ -85,8 +85,8 @@ signoff/pending with their reasons. The drawn cells' own configurations
 | trim_reaches_fast_3sigma | at most 50 us | 40.82 | 47.65 | 34.23 | 2.35 us | extracted core | met on the schematic |
 | noise_walk | at most 150 uV | 391.7 | 390 | 388.5 | -242 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
 | noise_out | at most 100 uV | 203.6 | 155.8 | 247.3 | -147 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
-| inl_sampled | at most 120 uV | 31.5 | 58.23 | 16.39 | 61.8 uV | extracted core | met on the schematic |
-| inl_sampled_sum | at least 0.35 V | 0.3632 | 0.3698 | 0.3562 | 0.00623 V | extracted core | met on the schematic |
+| inl_sampled | at most 120 uV | 31.33 | 58.23 | 15.23 | 61.8 uV | extracted core | met on the schematic |
+| inl_sampled_sum | at least 0.35 V | 0.3632 | 0.3697 | 0.3562 | 0.00624 V | extracted core | met on the schematic |
 | inl_sampled_tau | at most 40 ns | 29.24 | 38.55 | 22.03 | 1.45 ns | extracted core | met on the schematic |
 <!-- end of results table -->
 
