@@ -1,5 +1,12 @@
 namespace eval bench {
     variable root [pwd]
+
+    # charge tolerance of the decks that clock the comparator through a ramp
+    # (top and psrr): its edges set their time step through it. 3e-14 against
+    # the default 1e-14 takes a quarter off the top run and moves OUT by 3 uV,
+    # and the psrr ripple by 1.5 uV at most; 1e-13 makes false decisions (see
+    # the note on the top bench's run time)
+    variable clocked_chgtol 3e-14
 }
 lappend auto_path [file join $bench::root measure]
 package require matramp::measure

@@ -5,13 +5,11 @@ set trim [bench::trimmed]
 set code [dict get $trim code]
 set sequence [bench::ramp_sequence [dict get $trim slope] 1 0]
 
-# the comparator is clocked, and every driver runs on the rippled supply. Its
-# edges set the time step through the charge tolerance: chgtol=3e-14 takes 29%
-# and 14% off the 1 MHz and 10 MHz runs and moves their ripple by 1.5 and 0.7 uV
-# at tt (see the note on the top bench's run time)
+# the comparator is clocked, with the charge tolerance of such decks, and every
+# driver runs on the rippled supply
 proc ripple_deck {name frequency step sequence code} {
     bench::deck $name "matramp supply rejection at $frequency Hz" [string cat \
-        ".options chgtol=3e-14\n" [bench::drivers] \
+        ".options chgtol=$bench::clocked_chgtol\n" [bench::drivers] \
         [bench::sources "dc {vdd} sin({vdd} 0.05 $frequency)"] [bench::dut] \
         [bench::clock clk] [bench::trim_inputs $code] [bench::ramp_inputs $sequence] \
         [string map [list @NAME@ $name @END@ [dict get $sequence end] @STEP@ $step] {

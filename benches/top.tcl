@@ -30,13 +30,11 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
 # A trial ramp moves 10 mV a clock, so the comparator's decisions need far less
 # than the 1e-4 that its own threshold bench needs; 1e-3 gives the same counts
 # and decisions at less than half the run time, and decision_ok would catch a
-# false decision against the crossings of core. The clocked comparator's own
-# edges set the time step, through the charge tolerance: chgtol=3e-14 takes a
-# quarter off the run and moves OUT by 3 uV, while 1e-13 makes false decisions
-# (see the note on the top bench's run time). The run ends 9 us after
-# RAMP_VALID falls at the latest corner (145.8 us at ff_hot).
-bench::deck top "matramp whole circuit with its control logic" [string map [list @LOGIC@ $logic @SOURCES@ [bench::sources] @INPUTS@ $inputs @VDD@ $vdd] {
-.options reltol=1e-3 chgtol=3e-14
+# false decision against the crossings of core. The charge tolerance is that
+# of every deck with the comparator clocked (bench::clocked_chgtol). The run
+# ends 9 us after RAMP_VALID falls at the latest corner (145.8 us at ff_hot).
+bench::deck top "matramp whole circuit with its control logic" [string map [list @LOGIC@ $logic @SOURCES@ [bench::sources] @INPUTS@ $inputs @VDD@ $vdd @CHGTOL@ $bench::clocked_chgtol] {
+.options reltol=1e-3 chgtol=@CHGTOL@
 @LOGIC@
 @SOURCES@
 * clock and the tester's inputs

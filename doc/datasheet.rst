@@ -452,6 +452,12 @@ release is cut while one stands. The list is copied from signoff/pending by
    "budget_opamp_current", "missed. The op-amp draws about 70 uA at tt against the plan's 45 uA (20 uA first stage and bias, 25 uA output stage; opamp cell bench, drawn cell). A tail of 20 uA sets the loop's bandwidth and a class-AB quiescent current near 24 uA keeps the sampled INL low. The supply row, 110 uA at tt, is met."
    "budget_stop_switch_restart", "missed at ff_hot by 0.2 uV. The restart step reads -2.8, -3.1 and -20.2 uV at tt, ss_cold and ff_hot (stop_switch bench, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
 
+.. csv-table:: Aims of the specification not met
+   :header: item, state
+   :widths: 25, 75
+
+   "ci_wall_time", "missed. The specification aims CI at 30 minutes; the whole .ci/run on a clean clone took 38 minutes of wall time on 8 cores with four signoff jobs at once (36 minutes with eight, when the top bench came within a minute of its time-out). The block's spec check alone took 1935 s of it, most in the top, psrr and inl_sampled benches at three corners (the CPU-time table)."
+
 .. csv-table:: Codes that the histogram test does not judge
    :header: item, state
    :widths: 25, 75

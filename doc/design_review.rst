@@ -234,7 +234,7 @@ The plan was changed for each, as follows.
      - psrr runs its two frequencies side by side, each against a smooth fit
        of its own ramp. The trim bench builds the integrator without the idle
        comparator. Each bench's CPU time is kept in a table.
-     - doc/cpu_time.rst from one whole run; .ci/run's wall time.
+     - The CPU-time table from one whole run; .ci/run's wall time.
    * - R18
      - The dump follower had no stability row.
      - minor
@@ -290,7 +290,7 @@ The plan was changed for each, as follows.
      - The ladder and comparator are simulated alone (9 s), the trim search
        solves seven operating points whose sum gives every code, and the
        op-amp, reset and ramp analyses share one ngspice run.
-     - doc/cpu_time.rst from one whole run; the note on the model's block
+     - The CPU-time table from one whole run; the note on the model's block
        parameters compares both comparator searches.
    * - R26
      - A deck that holds only some blocks draws other mismatch than the block
@@ -335,5 +335,5 @@ The plan was changed for each, as follows.
      - serious
      - The top and psrr decks take chgtol=3e-14, which moves OUT by 3 uV and
        the ripple by 1.5 uV at most at tt, and top ends at 155 us.
-     - The note on the top bench's run time; doc/cpu_time.rst; the whole CI
+     - The note on the top bench's run time; the CPU-time table; the whole CI
        run.

@@ -237,7 +237,7 @@ set folder [run_folder model tt]
 set histogram [file join $folder model_hist.txt]
 if {[file exists $histogram]} {
     set source "histogram of the model bench"
-    set message [::matramp::measure::read_text [file join $folder model_histogram.log] plots]
+    set message [::matramp::measure::read_text [file join $folder model_histogram.log] "plots: $folder/model_histogram.log"]
 } else {
     if {![file executable $testbench]} {
         error "plots: the model run at tt ($folder) has no model_hist.txt, and there is no model testbench $testbench to make one (make model)"

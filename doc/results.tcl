@@ -193,7 +193,7 @@ proc margin {limit values} {
             continue
         }
         foreach value $values {
-            set distance [expr {$sign * ($value - $bound) + 0.0}]
+            set distance [expr {$sign * ($value - $bound)}]
             if {$margin eq "" || $distance < $margin} {
                 set margin $distance
             }
