@@ -113,9 +113,9 @@ CONFIGS := $(filter-out signoff/matramp.toml,$(sort $(wildcard signoff/*.toml)))
 CONFIGS := $(filter-out signoff/matramp.limits.toml,$(CONFIGS))
 
 # at most four runs at once: on the shared machine an ngspice run took up to 1.5
-# times its CPU time with five others beside it, and the longest benches (top,
-# psrr, inl_sampled) have 20-minute time-outs (see the note on the top bench's
-# run time); a 2-core machine runs two
+# times its CPU time with five others beside it, and top and inl_sampled have
+# 20-minute time-outs (see the note on the top bench's run time); a 2-core
+# machine runs two. psrr starts a quarter of the machine's cores by itself.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: all
@@ -146,8 +146,8 @@ figures: layout
 	done
 
 # datasheet plots in doc/figures, from fresh runs of the inl and psrr benches
-# at tt and of the model bench at every corner; -j keeps it to two ngspice
-# runs at once, since psrr runs two by itself
+# at tt and of the model bench at every corner; -j 1 for the first, since psrr
+# runs several at once by itself
 PLOTS := $(BUILD)/plots
 
 plots: all

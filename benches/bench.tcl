@@ -75,29 +75,63 @@ proc bench::run {name {minutes 30}} {
     return [lindex $texts 0]
 }
 
-# decks side by side, one ngspice each in the run folder, every one waited for;
-# a failure of any of them voids them all, with the same log checks as a
-# single run. Returns the logs in the order of the names.
-proc bench::run_all {names {minutes 30}} {
+# ngspice runs for a bench that makes several at once: a quarter of the
+# machine, because signoff runs up to four benches side by side. signoff sets
+# OMP_NUM_THREADS=1, which nproc would report instead of the cores.
+proc bench::parallel {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "bench: nproc gave no number of cores ($cores)"
+    }
+    return [expr {max(1, $cores / 4)}]
+}
+
+# fcopy's end of a run: its name, and the copy's error if it had one
+proc bench::copied {name bytes {error ""}} {
+    variable finished [list $name $error]
+}
+
+# decks side by side in the run folder, at most PARALLEL at once and each
+# waited for; a failure of any of them voids them all, with the same log
+# checks as a single run. Returns the logs in the order of the names.
+proc bench::run_all {names {minutes 30} {parallel ""}} {
+    variable finished
+    if {$parallel eq ""} {
+        set parallel [bench::parallel]
+    }
     set dir [bench::dir]
     set here [pwd]
-    cd $dir
-    set channels {}
+    set waiting $names
+    set running [dict create]
     set failures {}
-    foreach name $names {
-        set command [list | timeout [expr {$minutes * 60}] ngspice -b $name.sp > $name.log 2> $name.err]
-        if {[catch {open $command w} channel]} {
-            lappend failures "$name.sp did not start ($channel)"
+    cd $dir
+    while {[llength $waiting] || [dict size $running]} {
+        while {[llength $waiting] && [dict size $running] < $parallel && ![llength $failures]} {
+            set waiting [lassign $waiting name]
+            set log [open $name.log w]
+            set command [list | timeout [expr {$minutes * 60}] ngspice -b $name.sp 2> $name.err]
+            if {[catch {open $command r} channel]} {
+                close $log
+                lappend failures "$name.sp did not start ($channel)"
+                break
+            }
+            fcopy $channel $log -command [list bench::copied $name]
+            dict set running $name [list $channel $log]
+        }
+        if {![dict size $running]} {
             break
         }
-        lappend channels $name $channel
-    }
-    cd $here
-    foreach {name channel} $channels {
+        vwait ::bench::finished
+        lassign $finished name error
+        lassign [dict get $running $name] channel log
+        close $log
         if {[catch {close $channel} message]} {
             lappend failures "ngspice failed on $name.sp ($message), see [file join $dir $name.log]"
+        } elseif {$error ne ""} {
+            lappend failures "the log of $name.sp was not written ($error)"
         }
+        dict unset running $name
     }
+    cd $here
     if {[llength $failures]} {
         error "bench: [join $failures {, and }]"
     }

@@ -3,16 +3,22 @@ namespace import ::matramp::measure::*
 
 set trim [bench::trimmed]
 set code [dict get $trim code]
-set sequence [bench::ramp_sequence [dict get $trim slope] 1 0]
+set slope [dict get $trim slope]
+set sequence [bench::ramp_sequence $slope 1 0]
+
+# the runs stop once OUT is past the top of the window, near 1.40 V, which
+# leaves the window as it is and spares the last clocks before the stop
+set release [dict get $sequence release2]
+set end [expr {min([dict get $sequence end], $release + 1.0 / $slope + 0.5e-6)}]
 
 # the comparator is clocked, with the charge tolerance of such decks, and every
 # driver runs on the rippled supply
-proc ripple_deck {name frequency step sequence code} {
-    bench::deck $name "matramp supply rejection at $frequency Hz" [string cat \
+proc ripple_deck {name title supply step code sequence end} {
+    bench::deck $name $title [string cat \
         ".options chgtol=$bench::clocked_chgtol\n" [bench::drivers] \
-        [bench::sources "dc {vdd} sin({vdd} 0.05 $frequency)"] [bench::dut] \
+        [bench::sources $supply] [bench::dut] \
         [bench::clock clk] [bench::trim_inputs $code] [bench::ramp_inputs $sequence] \
-        [string map [list @NAME@ $name @END@ [dict get $sequence end] @STEP@ $step] {
+        [string map [list @NAME@ $name @END@ $end @STEP@ $step] {
 .save v(out)
 .tran 1n @END@ 0 @STEP@
 .control
@@ -22,21 +28,41 @@ wrdata @NAME@.txt v(out)
 }]]
 }
 
-# each sine gets 20 points a period, and the two runs go side by side
-set runs {psrr_1mhz 1e6 50n ripple_1mhz_mv psrr_10mhz 10e6 5n ripple_10mhz_mv}
-set names {}
-foreach {name frequency step figure} $runs {
-    ripple_deck $name $frequency $step $sequence $code
-    lappend names $name
+# A sine locked to CLK keeps one phase against every clock edge and the
+# release, so each phase is a run of its own. The phase is that of the sine
+# at time 0, and the clock rises at 0.25 us and every 0.5 us after it.
+set phases {0 90 180 270}
+set frequencies {ripple_10mhz_mv 10e6 5n ripple_1mhz_mv 1e6 20n}
+
+# the reference without the sine is stepped as finely as the 10 MHz runs, so
+# that either kind of run can be read at its samples
+ripple_deck psrr_reference "matramp supply rejection, no sine" "{vdd}" 5n $code $sequence $end
+set names {psrr_reference}
+foreach {figure frequency step} $frequencies {
+    foreach phase $phases {
+        set name [format psrr_%gmhz_%d [expr {$frequency / 1e6}] $phase]
+        ripple_deck $name "matramp supply rejection at $frequency Hz, phase $phase" \
+            "dc {vdd} sin({vdd} 0.05 $frequency 0 0 $phase)" $step $code $sequence $end
+        lappend names $name
+    }
 }
+
+# the 5 ns runs lead, since they take longest
 bench::run_all $names
 
-# every run against a smooth fit of its own ramp
-foreach {name frequency step figure} $runs {
-    set wave [bench::after [read_waveform [file join [bench::dir] $name.txt]] [dict get $sequence release2]]
-    set ripple [ripple_fit $wave 0.45 1.40]
-    bench::note [format "%s: peak residual %.3f mV at %.3f us, fit of order %d" \
-        $name [dict get $ripple ripple_mv] [expr {[dict get $ripple time] * 1e6}] [dict get $ripple order]]
-    bench::figure $figure [dict get $ripple ripple_mv]
+set reference [bench::after [read_waveform [file join [bench::dir] psrr_reference.txt]] $release]
+foreach {figure frequency step} $frequencies {
+    set waves [dict create]
+    foreach phase $phases {
+        set name [format psrr_%gmhz_%d [expr {$frequency / 1e6}] $phase]
+        dict set waves $phase [bench::after [read_waveform [file join [bench::dir] $name.txt]] $release]
+    }
+    set worst [ripple_worst $reference $waves 0.45 1.35]
+    dict for {phase peak} [dict get $worst peaks] {
+        bench::note [format "%g MHz at %d degrees: peak %.4f mV" [expr {$frequency / 1e6}] $phase $peak]
+    }
+    bench::note [format "%g MHz: worst at %d degrees, %.3f us after release" [expr {$frequency / 1e6}] \
+        [dict get $worst label] [expr {([dict get $worst time] - $release) * 1e6}]]
+    bench::figure $figure [dict get $worst ripple_mv]
 }
 bench::figure code $code

@@ -231,9 +231,9 @@ The plan was changed for each, as follows.
      - CI timed out under load; top, psrr and inl_sampled took 12 to 20
        minutes a corner.
      - serious
-     - psrr runs its two frequencies side by side, each against a smooth fit
-       of its own ramp. The trim bench builds the integrator without the idle
-       comparator. Each bench's CPU time is kept in a table.
+     - psrr runs its reference and phase runs side by side, a quarter of the
+       machine at a time. The trim bench builds the integrator without the
+       idle comparator. Each bench's CPU time is kept in a table.
      - The CPU-time table from one whole run; .ci/run's wall time.
    * - R18
      - The dump follower had no stability row.

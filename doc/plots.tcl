@@ -306,44 +306,50 @@ gnuplot histogram_dnl [string cat \
     "plot '[file join $work histogram_dnl.dat]' using 1:2 with impulses lw 0.5 lc 'navy' title 'DNL', " \
     "NaN with lines lw 1.5 lc 'red' title 'limits +-0.05 LSB'\n"]
 
-# supply_rejection.png: psrr bench at tt, v(out) in psrr_1mhz.txt and
-# psrr_10mhz.txt, each against the polynomial that ripple_fit lays through it
+# supply_rejection.png: psrr bench at tt, v(out) of each phase's run less
+# v(out) of psrr_reference.txt at the reference's samples, as ripple_worst takes it
 
-set panels {psrr_1mhz "1 MHz" psrr_10mhz "10 MHz"}
-set peaks {}
+set panels {10mhz "10 MHz" 1mhz "1 MHz"}
+set phases {0 90 180 270}
+set peaks [dict create]
+set reference_wave [read_waveform [run_file psrr tt psrr_reference.txt]]
+set release [expr {[::matramp::measure::first_crossing $reference_wave 0.45 0] - 1e-6}]
+set reference_wave [lmap sample $reference_wave {
+    if {[lindex $sample 0] < $release} continue
+    set sample
+}]
+lassign [::matramp::measure::samples $reference_wave psrr_reference] times values
+set window [::matramp::measure::window_record $times $values 0.45 1.35 psrr_reference]
+set window_times [dict get $window times]
+set window_values [dict get $window values]
+set start [dict get $window start]
 foreach {name label} $panels {
-    set wave [read_waveform [run_file psrr tt $name.txt]]
-    set ripple [ripple_fit $wave 0.45 1.40]
-    lassign [::matramp::measure::samples $wave $name] times values
-    set window [::matramp::measure::window_record $times $values 0.45 1.40 $name]
-    set window_times [dict get $window times]
-    set window_values [dict get $window values]
-    lassign [::matramp::measure::polynomial_fit $window_times $window_values [dict get $ripple order] $name] \
-        coefficients middle half
-    set start [dict get $window start]
-    set rows ""
-    set worst 0.0
-    foreach time $window_times value $window_values {
-        set residual [expr {($value - [::matramp::measure::polynomial_at $coefficients $middle $half $time]) * 1e3}]
-        set worst [expr {max($worst, abs($residual))}]
-        append rows [format "%.5f %.5f\n" [expr {($time - $start) * 1e6}] $residual]
+    set waves [dict create]
+    foreach phase $phases {
+        set wave [read_waveform [run_file psrr tt psrr_${name}_$phase.txt]]
+        dict set waves $phase $wave
+        lassign [::matramp::measure::samples $wave psrr_${name}_$phase] wave_times wave_values
+        set moved [::matramp::measure::values_at $wave_times $wave_values $window_times psrr_${name}_$phase]
+        set rows ""
+        foreach time $window_times value $window_values other $moved {
+            append rows [format "%.5f %.5f\n" [expr {($time - $start) * 1e6}] [expr {($other - $value) * 1e3}]]
+        }
+        write_text [file join $work supply_rejection_${name}_$phase.dat] $rows
     }
-    if {abs($worst - [dict get $ripple ripple_mv]) > 1e-6} {
-        error "plots: $name residuals peak at $worst mV, ripple_fit gives [dict get $ripple ripple_mv] mV"
-    }
-    write_text [file join $work supply_rejection_$name.dat] $rows
-    lappend peaks [dict get $ripple ripple_mv]
+    set worst [ripple_worst $reference_wave $waves 0.45 1.35]
+    dict set peaks $name [list [dict get $worst ripple_mv] [dict get $worst label]]
 }
 
 set body [string cat \
     "set multiplot\n" \
-    [title supply_rejection [format "OUT against its own smooth fit, 50 mV supply sine, psrr bench at tt\ndrawn cells extracted, the rest schematic, peak %.2f mV at 1 MHz and %.2f mV at 10 MHz" \
-        {*}$peaks]] \
-    "set lmargin at screen 0.11\nset rmargin at screen 0.97\nset grid\nunset key\n" \
+    [title supply_rejection [format "OUT with a 50 mV supply sine less OUT without it, four phases against CLK, psrr bench at tt\ndrawn cells extracted, the rest schematic, worst %.2f mV at 1 MHz (%d deg) and %.2f mV at 10 MHz (%d deg)" \
+        {*}[dict get $peaks 1mhz] {*}[dict get $peaks 10mhz]]] \
+    "set lmargin at screen 0.11\nset rmargin at screen 0.97\nset grid\n" \
     "set yrange \[-2.4:2.4\]\nset ytics 1\nset xrange \[0:*\]\nset autoscale xfix\n" \
+    "set key top right horizontal opaque\n" \
     "set arrow 1 from graph 0, first 1.6 to graph 1, first 1.6 nohead lw 1.5 lc 'red' front\n" \
     "set arrow 2 from graph 0, first -1.6 to graph 1, first -1.6 nohead lw 1.5 lc 'red' front\n" \
-    "set label 1 'limit 1.6 mV' at graph 0.99, first 2.0 right tc 'red' front\n"]
+    "set label 1 'limit 1.6 mV' at graph 0.01, first -2.0 left tc 'red' front\n"]
 foreach {name label} $panels top {0.88 0.51} bottom {0.54 0.17} last {0 1} {
     append body "set tmargin at screen $top\nset bmargin at screen $bottom\n" \
         "set label 2 '$label supply sine' at graph 0.01, first 2.0 front\n"
@@ -352,8 +358,11 @@ foreach {name label} $panels top {0.88 0.51} bottom {0.54 0.17} last {0 1} {
     } else {
         append body "set format x ''\n"
     }
-    append body "set ylabel 'OUT - fit (mV)'\n" \
-        "plot '[file join $work supply_rejection_$name.dat]' using 1:2 with lines lw 0.7 lc 'navy'\n"
+    set curves {}
+    foreach phase $phases colour {'navy' 'dark-green' 'dark-orange' 'dark-magenta'} {
+        lappend curves "'[file join $work supply_rejection_${name}_$phase.dat]' using 1:2 with lines lw 0.6 lc $colour title '$phase deg'"
+    }
+    append body "set ylabel 'OUT difference (mV)'\nplot [join $curves {, }]\n"
 }
 gnuplot supply_rejection $body
 

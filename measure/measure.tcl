@@ -1,9 +1,8 @@
 package require Tcl 8.6
 package require math::statistics
-package require math::linearalgebra
 
 namespace eval ::matramp::measure {
-    namespace export read_waveform inl_fit ripple_peak ripple_fit settle_time slope_duration trim_pick \
+    namespace export read_waveform inl_fit ripple_peak ripple_worst settle_time slope_duration trim_pick \
         first_crossing count_edges wave_stats decision_check recovery_tau read_histogram histogram_dnl
 
     # fewest raw samples that a window must hold
@@ -11,10 +10,6 @@ namespace eval ::matramp::measure {
 
     # fewest points of the grid that a line is fitted on
     variable grid_points 5000
-
-    # a cubic cannot follow a 1 MHz ripple over a 50 us ramp and still takes
-    # out the ramp's bow; a fifth order reads a 1 MHz sine up to 8% high
-    variable ripple_order 3
 
     # decimal numbers only, because Tcl would also take hex, NaN and Inf
     variable pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -201,37 +196,6 @@ proc ::matramp::measure::line_fit {times values where} {
     }
     lassign [::math::statistics::linear-model $offsets $levels] mean slope
     return [list $slope $mean $middle]
-}
-
-# polynomial of the given order in time scaled to -1 .. 1 over the window, on
-# the same uniform grid as the line; returns the coefficients, the middle and
-# the half width
-proc ::matramp::measure::polynomial_fit {times values order where} {
-    lassign [uniform_grid $times $values $where] grid levels
-    set middle [expr {0.5 * ([lindex $grid 0] + [lindex $grid end])}]
-    set half [expr {0.5 * ([lindex $grid end] - [lindex $grid 0])}]
-    set rows {}
-    foreach time $grid {
-        set x [expr {($time - $middle) / $half}]
-        set power 1.0
-        set row {}
-        for {set degree 0} {$degree <= $order} {incr degree} {
-            lappend row $power
-            set power [expr {$power * $x}]
-        }
-        lappend rows $row
-    }
-    set coefficients [::math::linearalgebra::leastSquaresSVD $rows $levels]
-    return [list $coefficients $middle $half]
-}
-
-proc ::matramp::measure::polynomial_at {coefficients middle half time} {
-    set x [expr {($time - $middle) / $half}]
-    set value 0.0
-    foreach coefficient [lreverse $coefficients] {
-        set value [expr {$value * $x + $coefficient}]
-    }
-    return $value
 }
 
 # a time that must lie inside the record
@@ -452,38 +416,28 @@ proc ::matramp::measure::ripple_peak {wave reference low high} {
     dict create ripple_mv [expr {$peak * 1e3}] time $peak_time points [dict get $window points]
 }
 
-proc ::matramp::measure::ripple_fit {wave low high {order ""}} {
-    variable ripple_order
-    if {$order eq ""} {
-        set order $ripple_order
+# the largest ripple_peak of several waves against one reference; waves is a
+# dict of a label (a phase, say) and its wave. The first label wins a tie.
+proc ::matramp::measure::ripple_worst {reference waves low high} {
+    if {[catch {dict size $waves} count]} {
+        error "ripple_worst: waves are not pairs of a label and a wave"
     }
-    if {![regexp {^[1-9]$} $order]} {
-        error "ripple_fit: order '$order' is not a whole number from 1 to 9"
+    if {$count == 0} {
+        error "ripple_worst: no waves to judge"
     }
-    lassign [samples $wave "ripple_fit: wave"] times values
-    set window [window_record $times $values $low $high ripple_fit]
-    set times [dict get $window times]
-    set values [dict get $window values]
-    lassign [polynomial_fit $times $values $order ripple_fit] coefficients middle half
-
-    # largest residual, first one on a tie
-    set worst 0.0
-    set worst_time [lindex $times 0]
-    foreach time $times value $values {
-        set residual [expr {$value - [polynomial_at $coefficients $middle $half $time]}]
-        if {abs($residual) > abs($worst)} {
-            set worst $residual
-            set worst_time $time
+    set peaks [dict create]
+    set worst ""
+    dict for {label wave} $waves {
+        if {[catch {ripple_peak $wave $reference $low $high} ripple]} {
+            error "ripple_worst: $label: $ripple"
+        }
+        dict set peaks $label [dict get $ripple ripple_mv]
+        if {$worst eq "" || [dict get $ripple ripple_mv] > [dict get $worst ripple_mv]} {
+            set worst [dict replace $ripple label $label]
         }
     }
-    dict create \
-        ripple_mv [expr {abs($worst) * 1e3}] \
-        worst_mv [expr {$worst * 1e3}] \
-        time $worst_time \
-        order $order \
-        points [dict get $window points] \
-        start [dict get $window start] \
-        stop [dict get $window stop]
+    dict set worst peaks $peaks
+    return $worst
 }
 
 proc ::matramp::measure::first_crossing {wave level after {direction rise}} {

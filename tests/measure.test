@@ -416,64 +416,72 @@ test trim-2.5 {loaded flag that is not a boolean} -body {
     trim_pick [unit_currents] 10e-12 20000 maybe
 } -returnCodes error -result "trim_pick: loaded 'maybe' is not a boolean"
 
-# ripple_fit
+# ripple_worst
 
-proc rippled_ramp {t amplitude frequency {phase 0} {bow 0}} {
-    set x [expr {(2.0 * $t - 52.5e-6) / 47.5e-6}]
-    expr {0.40 + 2e4 * $t + $bow * ($x * $x - 1) + $amplitude * sin(2 * $::pi * $frequency * $t + $phase)}
+# a ramp of 20 mV/us from 0.40 V with a sine of the given amplitude, frequency
+# and phase in degrees, and a constant shift
+proc phased {t amplitude frequency phase {shift 0}} {
+    expr {0.40 + 2e4 * $t + $shift + $amplitude * sin(2 * $::pi * $frequency * $t + $phase * $::pi / 180.0)}
 }
 
-set fit_times [span 0 53e-6 7e-9]
+set worst_reference [sampled [span 0 53e-6 5e-9] {phased $t 0 1e6 0}]
+set worst_times [span 2e-9 52.99e-6 20e-9]
 
-# the cubic takes up a little of a 1 MHz sine near the window's ends, which
-# reads at most 4% high over this window whatever the phase
-test fit-1.1 {1 mV at 1 MHz on a straight ramp} -body {
-    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40] ripple_mv order
-} -match near -result {{1.02 0.02} 3}
+test worst-1.1 {larger sine at 90 degrees} -body {
+    set waves [dict create \
+        0 [sampled $worst_times {phased $t 0.5e-3 1e6 0}] \
+        90 [sampled $worst_times {phased $t 1e-3 1e6 90}]]
+    keys [ripple_worst $worst_reference $waves 0.45 1.35] ripple_mv label
+} -match near -result {{1.0 0.015} 90}
 
-test fit-1.2 {2 mV at 1 MHz, other phase} -body {
-    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 2e-3 1e6 1.2}] 0.45 1.40] ripple_mv
-} -match near -result {{2.04 0.04}}
+test worst-1.2 {the same two, other order} -body {
+    set waves [dict create \
+        90 [sampled $worst_times {phased $t 1e-3 1e6 90}] \
+        0 [sampled $worst_times {phased $t 0.5e-3 1e6 0}]]
+    keys [ripple_worst $worst_reference $waves 0.45 1.35] ripple_mv label
+} -match near -result {{1.0 0.015} 90}
 
-test fit-1.3 {bow of 100 uV is taken out} -body {
-    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6 0 100e-6}] 0.45 1.40] ripple_mv
-} -match near -result {{1.02 0.02}}
+test worst-1.3 {a shift adds to the sine, whatever its sign} -body {
+    set waves [dict create \
+        0 [sampled $worst_times {phased $t 1e-3 1e6 0 0.3e-3}] \
+        180 [sampled $worst_times {phased $t 1e-3 1e6 180 -0.5e-3}]]
+    set worst [ripple_worst $worst_reference $waves 0.45 1.35]
+    concat [keys $worst ripple_mv label] [dict values [dict get $worst peaks]]
+} -match near -result {{1.5 0.015} 180 {1.3 0.015} {1.5 0.015}}
 
-test fit-1.4 {1 mV at 10 MHz, 20 points a period} -body {
-    keys [ripple_fit [sampled [span 0 53e-6 5e-9] {rippled_ramp $t 1e-3 10e6 0.3}] 0.45 1.40] ripple_mv
-} -match near -result {{1.0 0.015}}
+test worst-1.4 {2 mV at 10 MHz, 20 points a period} -body {
+    set waves [dict create 270 [sampled [span 1e-9 52.99e-6 5e-9] {phased $t 2e-3 10e6 270}]]
+    keys [ripple_worst $worst_reference $waves 0.45 1.35] ripple_mv
+} -match near -result {{2.0 0.05}}
 
-test fit-1.5 {clean ramp} -body {
-    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 0 1e6}] 0.45 1.40] ripple_mv start stop
-} -match near -result {{0 1e-6} {2.5e-6 1e-12} {50e-6 1e-12}}
+test worst-1.5 {a wave equal to its reference} -body {
+    keys [ripple_worst $worst_reference [dict create 0 $worst_reference] 0.45 1.35] ripple_mv
+} -match near -result {{0 1e-9}}
 
-test fit-1.6 {fifth order on request} -body {
-    keys [ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40 5] ripple_mv order
-} -match near -result {{1.04 0.045} 5}
+test worst-2.1 {no waves} -body {
+    ripple_worst $worst_reference {} 0.45 1.35
+} -returnCodes error -result "ripple_worst: no waves to judge"
 
-test fit-2.1 {ramp that stops short of the window} -body {
-    ripple_fit [sampled $fit_times {expr {min(1.30, [rippled_ramp $t 1e-3 1e6])}}] 0.45 1.40
-} -returnCodes error -match glob -result "ripple_fit: ramp stops short of 1.4 V *"
+test worst-2.2 {wave that ends inside the window} -body {
+    set waves [dict create \
+        0 [sampled $worst_times {phased $t 1e-3 1e6 0}] \
+        90 [sampled [span 0 40e-6 20e-9] {phased $t 1e-3 1e6 90}]]
+    ripple_worst $worst_reference $waves 0.45 1.35
+} -returnCodes error -match glob -result "ripple_worst: 90: ripple_peak: wave covers 0.0 s to 4*e-5 s, *"
 
-test fit-2.2 {ramp that starts inside the window} -body {
-    ripple_fit [sampled $fit_times {expr {[rippled_ramp $t 1e-3 1e6] + 0.1}}] 0.45 1.40
-} -returnCodes error -match glob -result "ripple_fit: ramp never falls below 0.45 V *"
+test worst-2.3 {reference that stops short of the window} -body {
+    ripple_worst [sampled [span 0 53e-6 5e-9] {expr {min(1.30, [phased $t 0 1e6 0])}}] \
+        [dict create 0 [sampled $worst_times {phased $t 1e-3 1e6 0}]] 0.45 1.35
+} -returnCodes error -match glob -result "ripple_worst: 0: ripple_peak: reference: ramp stops short of 1.35 V *"
 
-test fit-2.3 {empty wave} -body {
-    ripple_fit {} 0.45 1.40
-} -returnCodes error -result "ripple_fit: wave: 0 samples, a waveform needs at least 2"
+test worst-2.4 {garbled sample} -body {
+    set wave [lreplace [sampled $worst_times {phased $t 1e-3 1e6 0}] 100 100 {2.002e-6 0.44x}]
+    ripple_worst $worst_reference [dict create 0 $wave] 0.45 1.35
+} -returnCodes error -result "ripple_worst: 0: ripple_peak: wave: sample 100 '2.002e-6 0.44x' is not a pair of numbers"
 
-test fit-2.4 {garbled sample} -body {
-    ripple_fit [lreplace [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 100 100 {7e-7 0.4O}] 0.45 1.40
-} -returnCodes error -result "ripple_fit: wave: sample 100 '7e-7 0.4O' is not a pair of numbers"
-
-test fit-2.5 {garbled file} -body {
-    ripple_fit [read_waveform [file join $cases garbled.txt]] 0.45 1.40
-} -returnCodes error -match glob -result "read_waveform: */garbled.txt: line 4: *"
-
-test fit-2.6 {order out of range} -body {
-    ripple_fit [sampled $fit_times {rippled_ramp $t 1e-3 1e6}] 0.45 1.40 0
-} -returnCodes error -result "ripple_fit: order '0' is not a whole number from 1 to 9"
+test worst-2.5 {label without its wave} -body {
+    ripple_worst $worst_reference [list 0 $worst_reference 90] 0.45 1.35
+} -returnCodes error -result "ripple_worst: waves are not pairs of a label and a wave"
 
 # clock, trial ramp and tap crossings
 

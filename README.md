@@ -161,7 +161,7 @@ every corner, and that the flow's KLayout DRC and LVS targets are not run.
 | gnuplot with the pngcairo terminal | plots of the datasheet |
 | Icarus Verilog 13 | matramp_ctrl in d_cosim, the real-number model matramp_model, and their testbenches |
 | Verilator 5 | a build of the model's testbench for the histogram record of the model bench |
-| tclsh 8.6 with tcllib (math::statistics, math::linearalgebra, csv, json) | measurement scripts, command benches, tcltest, the results tables |
+| tclsh 8.6 with tcllib (math::statistics, csv, json) | measurement scripts, command benches, tcltest, the results tables |
 | OpenROAD-flow-scripts under FLOW_HOME, sky130hd platform | placement and routing of matramp_ctrl |
 | Yosys with read_slang | synthesis of matramp_ctrl in the flow |
 | OpenROAD and OpenSTA (sta) | the flow's steps, and timing and power of the routed logic in the flow bench |
