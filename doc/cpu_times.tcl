@@ -148,8 +148,9 @@ lappend lines "Written by doc/cpu_times.tcl (make cpu-times), which runs each be
     "sample runs that the whole signoff run makes. A bench with no corners runs" \
     "once. The longest single run must stay under 10 minutes of one idle core and" \
     "the whole run under 150 CPU minutes. The runs went a few side by side on a shared" \
-    "machine, which makes each read longer than on an idle core. psrr runs its two" \
-    "frequencies as two ngspice runs side by side, so its figure is their sum." ""
+    "machine, which makes each read longer than on an idle core. psrr makes nine" \
+    "ngspice runs, a quarter of the machine's cores at a time, and its figure is" \
+    "their sum." ""
 lappend lines ".. csv-table::" "   :header: bench, [join $corners {, }], runs, whole run (min)" ""
 set total 0.0
 foreach bench $benches {

@@ -42,8 +42,11 @@ array with dummies, and every mirror of the bias chain from IBIAS is built from
 repeated units.
 
 The op-amp has a folded-cascode first stage with a weak-inversion lvt PMOS input
-pair, a nulling resistor, and a class-AB output stage in lvt devices that
-sources over 100 uA in bursts to refill the ADC's sampling capacitor. A 3 kOhm
+pair and lvt loads, a nulling resistor, and a class-AB output stage in lvt
+devices that sources over 100 uA in bursts to refill the ADC's sampling
+capacitor. The bias line of its PMOS current sources is decoupled to VDD by
+about 10 pF, so that a supply ripple leaves their source-gate voltage alone,
+and the gate of the folding cascode to VSS by about 2 pF. A 3 kOhm
 res_high_po (Riso) and a 10 pF MIM reservoir to VSS (Cres) sit between the core
 node and OUT, so that the ADC's kicks are taken from Cres and kept off the core
 node.
@@ -349,10 +352,11 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
 
 .. figure:: figures/supply_rejection.png
 
-   OUT less a smooth fit of its own ramp over 0.45 to 1.40 V for a 50 mV-peak
-   sine on VDD at 1 MHz (upper) and 10 MHz (lower), every driver of the block
-   on that supply (psrr bench at tt, drawn cells extracted, the rest on
-   schematics).
+   OUT with a 50 mV-peak sine on VDD less OUT without it, over 0.45 to 1.35 V,
+   at 10 MHz (upper) and 1 MHz (lower), with the sine at 0, 90, 180 and 270
+   degrees against the rising edges of CLK. The comparator is clocked and every
+   driver of the block is on that supply (psrr bench at tt, drawn cells
+   extracted, the rest on schematics). The psrr rows take the worst phase.
 
 Noise
 -----

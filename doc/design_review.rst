@@ -337,3 +337,9 @@ The plan was changed for each, as follows.
        the ripple by 1.5 uV at most at tt, and top ends at 155 us.
      - The note on the top bench's run time; the CPU-time table; the whole CI
        run.
+   * - R34
+     - A 1 MHz supply sine at 90 degrees against CLK moved OUT 1.90 mV at
+       ss_cold.
+     - serious
+     - lvt first-stage loads keep MK1 saturated; pbias and vcn decoupled.
+     - psrr rows, four phases against a sine-free run.

@@ -332,7 +332,7 @@ foreach y [list [dict get $pair_low tail] [dict get $pair_high tail]] {
 set mirror_y 33.2
 set mirror_names {DM0 MPL1_0 MPL2_0 MPL2_1 MPL1_1 DM1}
 for {set i 0} {$i < 6} {incr i} {
-    mos [lindex $mirror_names $i] pfet_01v8 [expr {22.0 + $i * 5.0}] $mirror_y 2 4
+    mos [lindex $mirror_names $i] pfet_01v8_lvt [expr {22.0 + $i * 5.0}] $mirror_y 2 4
 }
 set mirror_tap 29.6
 set mirror_tracks [dict create x1 30.5 o1 31.7]
@@ -719,6 +719,27 @@ track [dict get $mp_tracks pr] [stripe MPR 1] $pr_x
 trunk $pr_x [dict get $mp_tracks pr] $pg_tie
 via2 $pr_x [dict get $mp_tracks pr]
 stack $pr_x $pg_tie
+
+# vcn decoupled to VSS above the tail row: an lvt nfet of W 8 L 8 in four
+# fingers, gates at the bottom
+set decouple_y 60.2
+set decouple_tap 65.0
+mos CVCN nfet_01v8_lvt 30.0 $decouple_y 8 8 4 bottom
+for {set k 0} {$k <= 4} {incr k} {
+    rail CVCN $k [expr {$decouple_tap + 0.205}]
+}
+bar CVCN
+tap p 2.3 47.3 $decouple_tap
+set cvcn_y [expr {[pad CVCN] - 0.225}]
+trunk $vcn_x [dict get $tail_tracks vcn] $cvcn_y
+stack $vcn_x $cvcn_y
+
+# VSS up the west edge from the first sink row's tie
+set vss_west 2.5
+tap p 2.3 8.0 $sink_tap_a
+trunk $vss_west [expr {$sink_tap_a + 0.205}] [expr {$decouple_tap + 0.205}]
+stack $vss_west [expr {$sink_tap_a + 0.205}]
+stack $vss_west [expr {$decouple_tap + 0.205}]
 
 # compensation: CC with RZ to o1 and, unless ccp_side is 0, CCP with RZP to
 # pg, the capacitors stacked from the lower edge with their bottom plates on OUT

@@ -66,15 +66,15 @@ proc pfet {name column w} {
         w $w topc 1 botc 0 viagb 100
 }
 
-proc nfet {name column w} {
+proc nfet {name column w {model nfet_01v8}} {
     global pitch vss_line
-    device nfet_01v8 $name [expr {$column * $pitch}] [expr {$vss_line - $w / 2.0 - 0.63}] \
+    device $model $name [expr {$column * $pitch}] [expr {$vss_line - $w / 2.0 - 0.63}] \
         w $w topc 0 botc 1 viagt 100
 }
 
 # columns: S1, S2, S3, the inverter to rsth, the input inverter
 pfet MS1P 0 0.42
-nfet MS1N 0 0.42
+nfet MS1N 0 0.42 nfet_01v8_lvt
 pfet MS2P 1 2
 nfet MS2N 1 1
 pfet MS3P 2 0.42

@@ -72,9 +72,9 @@ C {lab_pin.sym} 880 0 0 0 {name=l44 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 920 30 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {long and narrow: about 0.2 V across the sink units} 960 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -250 0 0 {name=MCP L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -250 0 0 {name=MCP[11:0] L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 -280 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1130 -250 0 0 {name=l48 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 1170 -220 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1170 -250 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {pbias decoupled to vdd} 1210 -210 0 0 0.25 0.25 {}
+T {about 10 pf to vdd: pbias follows a 1 mhz\nsupply ripple, and the pmos sources keep their vsg} 1210 -210 0 0 0.25 0.25 {}

@@ -49,15 +49,16 @@ C {devices/lab_pin.sym} 320 -460 0 1 {name=l25 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 280 -430 0 0 {name=l26 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l27 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -820 0 0 {name=MPL1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -820 0 0 {name=MPL1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -850 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -820 0 0 {name=l30 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 20 -790 0 1 {name=l31 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 20 -820 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -820 0 0 {name=MPL2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -820 0 0 {name=MPL2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -850 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -820 0 0 {name=l34 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 320 -790 0 1 {name=l35 sig_type=std_logic lab=o1}
+T {lvt loads: x1 sits near 0.7 v at ss and -40 c,\nso mk1 keeps 0.4 v and f1 does not follow vdd} 360 -880 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 320 -820 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -820 0 0 {name=MNB0 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -850 0 1 {name=l37 sig_type=std_logic lab=VDD}
@@ -187,3 +188,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -560 0 0 {name=CC model=cap_mim_m3_1 W=26
 C {devices/lab_pin.sym} 2600 -590 0 0 {name=l123 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 2600 -530 0 0 {name=l124 sig_type=std_logic lab=OUT}
 T {miller cap on the nmos side only. one on pg\nalso sped up the kick response, but pg follows\nvdd, and the cap put 5 mV of a 1 mhz supply\nsine on core} 2660 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -820 0 0 {name=MCVN L=8 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -850 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 -820 0 0 {name=l201 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 3020 -790 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 -820 0 1 {name=l203 sig_type=std_logic lab=VSS}
+T {about 2 pf: the cascode gate holds still against\na 1 to 10 mhz supply ripple instead of following\nit through wiring and overlap} 3060 -860 0 0 0.25 0.25 {}

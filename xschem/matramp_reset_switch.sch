@@ -98,7 +98,7 @@ N -80 30 -80 50 {lab=VSS}
 C {devices/lab_pin.sym} -80 50 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N -80 0 -60 0 {lab=VSS}
 C {devices/lab_pin.sym} -60 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS1N
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MS1N
 W=0.42
 L=0.15
 nf=1
@@ -109,7 +109,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 220 -30 220 -50 {lab=SUM}
@@ -143,7 +143,9 @@ C {devices/lab_pin.sym} 220 -250 0 0 {name=l29 sig_type=std_logic lab=mid}
 N 220 -200 240 -200 {lab=VDD}
 C {devices/lab_pin.sym} 240 -200 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {minimum devices on sum, whose
-junctions leak into sum at 125 c} 120 -320 0 0 0.25 0.25 {}
+junctions leak into sum at 125 c.
+an lvt nfet, so that it still closes
+at ss and -40 c with sum at 0.4 v} 120 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MS2N
 W=1
 L=0.15
