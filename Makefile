@@ -8,7 +8,7 @@ CELLS := matramp_bias matramp_sink matramp_opamp matramp_cap matramp_sum_cap mat
          matramp_reset_switch matramp_stop_switch matramp_ladder matramp_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout model flow figures plots crossings cpu-times results test test-measure test-logic test-model test-results signoff clean
+.PHONY: all netlists logic layout model flow figures plots psrr-phases crossings cpu-times results test test-measure test-logic test-model test-results signoff clean
 
 all: netlists logic layout model
 
@@ -113,8 +113,8 @@ CONFIGS := $(filter-out signoff/matramp.toml,$(sort $(wildcard signoff/*.toml)))
 CONFIGS := $(filter-out signoff/matramp.limits.toml,$(CONFIGS))
 
 # at most four runs at once: on the shared machine an ngspice run took up to 1.5
-# times its CPU time with five others beside it, and top and inl_sampled have
-# 20-minute time-outs (see the note on the top bench's run time); a 2-core
+# times its CPU time with five others beside it, and top, inl and inl_sampled
+# have 30-minute time-outs (see the note on the top bench's run time); a 2-core
 # machine runs two. psrr starts a quarter of the machine's cores by itself.
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
@@ -152,9 +152,15 @@ PLOTS := $(BUILD)/plots
 
 plots: all
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
-	signoff sim signoff/matramp.toml inl psrr --corner tt --samples 0 -j 1 --out $(PLOTS)/transistor
+	PSRR_10MHZ_PHASES="0 90 180 270" signoff sim signoff/matramp.toml inl psrr --corner tt --samples 0 -j 1 --out $(PLOTS)/transistor
 	signoff sim signoff/matramp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/model
 	tclsh doc/plots.tcl -work $(PLOTS) $(PLOTS)/transistor $(PLOTS)/model
+
+# the psrr bench with the 10 MHz sine at all four phases at every corner, which
+# the whole run takes at one phase; its figures are kept in the note on supply
+# rejection at the worst phase
+psrr-phases: all
+	PSRR_10MHZ_PHASES="0 90 180 270" signoff sim signoff/matramp.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/psrr-phases
 
 # CPU time of each bench at each corner, written to doc/cpu_time.rst
 cpu-times: all

@@ -355,8 +355,10 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
    OUT with a 50 mV-peak sine on VDD less OUT without it, over 0.45 to 1.35 V,
    at 10 MHz (upper) and 1 MHz (lower), with the sine at 0, 90, 180 and 270
    degrees against the rising edges of CLK. The comparator is clocked and every
-   driver of the block is on that supply (psrr bench at tt, drawn cells
-   extracted, the rest on schematics). The psrr rows take the worst phase.
+   driver of the block is on that supply (psrr bench at tt with every 10 MHz
+   phase, drawn cells extracted, the rest on schematics). The psrr row takes
+   the worst of the four phases at 1 MHz; the whole run takes the 10 MHz
+   stretch row at 90 degrees, the phase that read highest at every corner.
 
 Noise
 -----

@@ -83,3 +83,50 @@ from 7.9, 19.0 and 6.9 mV/V before to 3.0, 5.7 and 2.2 mV/V after step 3.
 The lvt loads and the vcn capacitor cost phase margin: the stability bench
 read 71.0, 71.1 and 65.3 degrees at tt, ss_cold and ff_hot before, and the
 reset loop at ff_hot reads 60.9 degrees with every change in.
+
+Result
+------
+
+The psrr bench with every change in and the sine at all four phases at both
+frequencies (``make cpu-times`` on 2026-12-25, which ran the bench through
+``signoff sim`` at each corner with every 10 MHz phase; drawn cells
+extracted, the rest on schematics), peak of OUT with the sine less OUT
+without it over 0.45 to 1.35 V, in mV:
+
+==========================  ======  =======  ======
+run                         tt      ss_cold  ff_hot
+==========================  ======  =======  ======
+1 MHz, 0 degrees            0.324   0.551    0.303
+1 MHz, 90 degrees           0.441   0.562    0.391
+1 MHz, 180 degrees          0.325   0.640    0.350
+1 MHz, 270 degrees          0.422   0.551    0.383
+10 MHz, 0 degrees           0.963   0.877    1.100
+10 MHz, 90 degrees          0.999   1.084    1.326
+10 MHz, 180 degrees         0.971   0.861    1.062
+10 MHz, 270 degrees         0.993   1.055    1.270
+==========================  ======  =======  ======
+
+The 1 MHz row holds at 0.640 mV at its worst (ss_cold, 180 degrees) against
+1.6 mV, and the 10 MHz stretch row at 1.326 mV (ff_hot, 90 degrees). Every
+peak falls 46.8 to 47.9 us after the release, near the top of the window.
+
+Run time
+--------
+
+The nine runs of the bench took 7303, 7146 and 7028 s of CPU time at tt,
+ss_cold and ff_hot in that run (three at a time, beside one other bench), 13
+minutes a run, and 122 CPU minutes a corner against the whole run's budget of
+150 CPU minutes for every bench together. A whole CI run with that bench,
+then two runs at a time, did not finish within its 120 minutes.
+
+Two things take cost off. The psrr decks take ``trtol=20`` against the
+default 7, which took a sixth off each run: at tt it moved the 1 MHz figure at
+90 degrees from 0.433 to 0.446 mV and the 10 MHz one from 1.033 to 1.006 mV,
+and two sine-free runs that differ only in it lie 0.05 mV apart at most
+(on the first 14 us of the 1 MHz run, ``method=gear`` took two fifths more
+points, and ``xmu=0.4``, ``abstol=1e-10`` and ``vntol=1e-5`` changed the CPU
+time by 4% or less). And the whole run takes the 10 MHz stretch
+row at 90 degrees only, the phase that read highest at every corner above, so
+that each corner makes six runs in three rounds of two. ``make psrr-phases``
+runs every 10 MHz phase at every corner; the narrowed row stands in
+signoff/pending.

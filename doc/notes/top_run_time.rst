@@ -80,3 +80,16 @@ against 36 minutes and 222 CPU minutes with eight jobs before them. In it top
 took 436 to 555 s of wall time, psrr 319 to 337 s and inl 189 to 217 s, against
 993 to 1164 s, 941 to 967 s and 325 to 385 s in the spec run of eight jobs on
 the commit before.
+
+Time-outs of 30 minutes
+-----------------------
+
+A run of ``make cpu-times`` on 2026-12-25 (four benches at once on 8 cores)
+found the machine about twice as slow as the CPU-time table had it: the cell
+benches of the comparator and the ladder, which had not changed, took 1.7 to
+3.1 times their CPU times in the table, and top at tt took 1138 s of CPU time
+against 533 s there. top at ss_cold and ff_hot ran past its
+20-minute time-out in that run, beside the other top run and two inl runs.
+top, inl and inl_sampled now have 30 minutes, and each run of the psrr bench
+still has 30 minutes of its own. The single-run budget of 10 minutes on one
+idle core is not met by top on such a day; it stands in signoff/pending.

@@ -99,6 +99,7 @@ make results     # the results tables above and in doc/datasheet.rst, from the l
 make figures     # pictures of the drawn cells in doc/figures
 make plots       # datasheet plots in doc/figures, from fresh inl, psrr and model runs
 make crossings   # block benches at the crossings of the ranges (outside CI)
+make psrr-phases # the psrr bench with every 10 MHz phase at every corner (outside CI)
 make flow        # matramp_ctrl through the stock OpenROAD flow into build/flow
 ```
 
