@@ -112,11 +112,14 @@ test-results:
 CONFIGS := $(filter-out signoff/matramp.toml,$(sort $(wildcard signoff/*.toml))) signoff/matramp.toml
 CONFIGS := $(filter-out signoff/matramp.limits.toml,$(CONFIGS))
 
-# at most four runs at once: on the shared machine an ngspice run took up to 1.5
+# at most five runs at once: on the shared machine an ngspice run took up to 1.5
 # times its CPU time with five others beside it, and top, inl and inl_sampled
 # have 30-minute time-outs (see the note on the top bench's run time); a 2-core
-# machine runs two. psrr starts a quarter of the machine's cores by itself.
-JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# machine runs two. psrr starts a quarter of the machine's cores by itself, so
+# its three corners and two more runs fill 8 cores. With four, inl_sampled
+# waited until psrr and top had finished, and the whole CI run took 104
+# minutes.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 signoff: all
 	@mkdir -p $(BUILD)

@@ -292,36 +292,36 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
 .. csv-table::
    :header: row, bench, limit, tt, ss_cold, ff_hot, margin, from, status
 
-   "inl", "inl", "at most 120 uV", "3.307", "4.283", "5.397", "115 uV", "extracted core", "met"
-   "inl_stretch", "inl", "at most 60 uV", "3.307", "4.283", "5.397", "54.6 uV", "extracted core", "met (stretch)"
-   "duration", "model", "at least 48.75, at most 51.25 us", "49.49", "49.52", "49.64", "0.737 us", "model", "met"
-   "trim_reaches_slow", "trim", "at least 50 us", "63.54", "73.37", "53.06", "3.06 us", "extracted core", "met"
-   "trim_reaches_fast", "trim", "at most 50 us", "40.43", "47.08", "33.97", "2.92 us", "extracted core", "met"
-   "psrr", "psrr", "at most 1.6 mV", "1.178", "1.403", "1.287", "0.197 mV", "extracted core", "met"
-   "psrr_10mhz", "psrr", "at most 1.6 mV", "1.047", "0.8608", "0.7985", "0.553 mV", "extracted core", "met (stretch)"
-   "phase_margin", "stability", "at least 55 deg", "71.01", "71.13", "65.25", "10.2 deg", "extracted core", "met"
-   "stability_follower", "stability", "at least 55 deg", "70.89", "71.21", "74.5", "15.9 deg", "extracted core", "met"
-   "reset_settling", "settle", "at most 2 us", "0.4062", "0.9654", "0.3355", "1.03 us", "extracted core", "met"
-   "supply_current", "supply", "at most 110 uA", "73.86", "", "", "36.1 uA", "extracted core", "met"
+   "inl", "inl", "at most 120 uV", "3.432", "4.441", "5.482", "115 uV", "extracted core", "met"
+   "inl_stretch", "inl", "at most 60 uV", "3.432", "4.441", "5.482", "54.5 uV", "extracted core", "met (stretch)"
+   "duration", "model", "at least 48.75, at most 51.25 us", "49.76", "49.61", "49.71", "0.859 us", "model", "met"
+   "trim_reaches_slow", "trim", "at least 50 us", "63.84", "73.8", "53.26", "3.26 us", "extracted core", "met"
+   "trim_reaches_fast", "trim", "at most 50 us", "40.35", "46.97", "33.93", "3.03 us", "extracted core", "met"
+   "psrr", "psrr", "at most 1.6 mV", "0.4411", "0.6402", "0.3909", "0.96 mV", "extracted core", "met"
+   "psrr_10mhz", "psrr", "at most 1.6 mV", "0.9992", "1.084", "1.326", "0.274 mV", "extracted core", "met (stretch)"
+   "phase_margin", "stability", "at least 55 deg", "69.11", "65.36", "61.06", "6.06 deg", "extracted core", "met"
+   "stability_follower", "stability", "at least 55 deg", "70.87", "71.19", "74.48", "15.9 deg", "extracted core", "met"
+   "reset_settling", "settle", "at most 2 us", "0.3463", "0.6849", "0.2916", "1.32 us", "extracted core", "met"
+   "supply_current", "supply", "at most 110 uA", "73.87", "", "", "36.1 uA", "extracted core", "met"
    "function_tt_span", "top", "at least 1 V", "1.026", "", "", "0.0259 V", "extracted core", "met"
    "function_tt_decision", "top", "at least 1", "1", "", "", "0", "extracted core", "met"
    "function_span", "top", "at least 1 V", "1.026", "1.035", "1.021", "0.0209 V", "extracted core", "met"
    "function_decision", "top", "at least 1", "1", "1", "1", "0", "extracted core", "met"
-   "histogram_dnl", "model", "at most 0.05 LSB", "0.03329", "0.02706", "0.04222", "0.00778 LSB", "model", "met"
-   "histogram_hits", "model", "at least 200", "6026", "6108", "6058", "5.83e+03", "model", "met"
-   "model_agreement", "model", "at most 1 %", "0.01548", "0.02896", "0.004667", "0.971 %", "model against extracted core", "met"
+   "histogram_dnl", "model", "at most 0.05 LSB", "0.03443", "0.02752", "0.03983", "0.0102 LSB", "model", "met"
+   "histogram_hits", "model", "at least 200", "6120", "6104", "6058", "5.86e+03", "model", "met"
+   "model_agreement", "model", "at most 1 %", "0.01681", "0.02876", "0.005344", "0.971 %", "model against extracted core", "met"
    "logic_bench", "logic", "at most 0", "0", "", "", "0", "RTL on the model", "met"
    "logic_reset", "logic", "at most 0", "0", "", "", "0", "RTL on the model", "met"
    "flow_violations", "flow", "at most 0", "0", "", "", "0", "routed logic, extracted", "met"
    "flow_slack_slow", "flow", "at least 0 ns", "0.6116", "", "", "0.612 ns", "routed logic, extracted", "met"
    "flow_slack_fast", "flow", "at least 0 ns", "0.1525", "", "", "0.152 ns", "routed logic, extracted", "met"
-   "trim_reaches_slow_3sigma", "trim", "at least 50 us", "62.84", "72.35", "52.63", "2.63 us", "extracted core", "met"
-   "trim_reaches_fast_3sigma", "trim", "at most 50 us", "40.82", "47.65", "34.23", "2.35 us", "extracted core", "met"
+   "trim_reaches_slow_3sigma", "trim", "at least 50 us", "63.06", "72.68", "52.78", "2.78 us", "extracted core", "met"
+   "trim_reaches_fast_3sigma", "trim", "at most 50 us", "40.76", "47.56", "34.2", "2.44 us", "extracted core", "met"
    "noise_walk", "noise", "at most 150 uV", "391.7", "390", "388.5", "-242 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
-   "noise_out", "noise", "at most 100 uV", "203.6", "155.8", "247.3", "-147 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
-   "inl_sampled", "inl_sampled", "at most 120 uV", "31.33", "58.23", "15.23", "61.8 uV", "extracted core", "met"
-   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3632", "0.3697", "0.3562", "0.00624 V", "extracted core", "met"
-   "inl_sampled_tau", "inl_sampled", "at most 40 ns", "29.24", "38.55", "22.03", "1.45 ns", "extracted core", "met"
+   "noise_out", "noise", "at most 100 uV", "205.1", "153.1", "252.1", "-152 uV", "extracted core, .noise estimate", "missed (stretch, open item)"
+   "inl_sampled", "inl_sampled", "at most 120 uV", "29.34", "54.58", "18.8", "65.4 uV", "extracted core", "met"
+   "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3629", "0.3693", "0.3559", "0.00586 V", "extracted core", "met"
+   "inl_sampled_tau", "inl_sampled", "at most 40 ns", "28.97", "38.24", "22.43", "1.76 ns", "extracted core", "met"
    "logic_power", "flow", "none, uW", "15.01", "", "", "", "routed logic, extracted", "printed"
 
 .. end of results table
@@ -356,7 +356,8 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
    at 10 MHz (upper) and 1 MHz (lower), with the sine at 0, 90, 180 and 270
    degrees against the rising edges of CLK. The comparator is clocked and every
    driver of the block is on that supply (psrr bench at tt with every 10 MHz
-   phase, drawn cells extracted, the rest on schematics). The psrr row takes
+   phase, in the make cpu-times run of 2026-12-25; drawn cells extracted, the
+   rest on schematics). The psrr row takes
    the worst of the four phases at 1 MHz; the whole run takes the 10 MHz
    stretch row at 90 degrees, the phase that read highest at every corner.
 
@@ -458,11 +459,25 @@ release is cut while one stands. The list is copied from signoff/pending by
    "budget_opamp_current", "missed. The op-amp draws about 70 uA at tt against the plan's 45 uA (20 uA first stage and bias, 25 uA output stage; opamp cell bench, drawn cell). A tail of 20 uA sets the loop's bandwidth and a class-AB quiescent current near 24 uA keeps the sampled INL low. The supply row, 110 uA at tt, is met."
    "budget_stop_switch_restart", "missed at ff_hot by 0.2 uV. The restart step reads -2.8, -3.1 and -20.2 uV at tt, ss_cold and ff_hot (stop_switch bench, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
 
+.. csv-table:: Checks that the whole run narrows
+   :header: item, state
+   :widths: 25, 75
+
+   "psrr_10mhz_phases", "narrowed. The whole run takes the 10 MHz stretch row psrr_10mhz at 90 degrees of the sine against CLK only, not at the worst of 0, 90, 180 and 270 degrees as the 1 MHz row: nine full-ramp runs a corner took 122 CPU minutes a corner and the whole CI run did not finish within 120 minutes. In the last run of all four phases (make cpu-times on 2026-12-25, drawn cells extracted) 90 degrees read highest at every corner, 0.999, 1.084 and 1.326 mV at tt, ss_cold and ff_hot. make psrr-phases runs all four."
+
+.. csv-table:: Budgets of the plan's Verification section missed
+   :header: item, state
+   :widths: 25, 75
+
+   "budget_cpu_whole_run", "missed. The plan allows 150 CPU minutes for the whole run (75 minutes on 2 cores). In make cpu-times on 2026-12-25 the psrr bench's nine runs took 117 to 122 CPU minutes a corner, 13 minutes a run, so its six runs in the whole run come to about 80 CPU minutes a corner (estimated from those runs, not timed); top took 19 CPU minutes at tt, inl 9.4 to 11.5 minutes a corner and supply 18 minutes. The whole .ci/run on a clean clone on 2026-12-25 took 476 CPU minutes, and a 2-core machine would not finish CI within 120 minutes."
+   "budget_single_run", "missed. The plan allows 10 minutes of one idle core for a run. In make cpu-times on 2026-12-25, four benches at once on 8 cores, top at tt took 1138 s of CPU time and at ss_cold and ff_hot ran past 20 minutes, supply took 1087 to 1115 s, and each full-ramp run of the psrr bench about 13 minutes. No run was timed on an idle core."
+   "cpu_time_table", "not regenerated. The CPU-time table in doc/ predates the psrr bench of four phases against a sine-free run: make cpu-times on 2026-12-25 ran every bench up to psrr and was stopped before inl_sampled, model, logic and flow, and top at ss_cold and ff_hot timed out in it, so no whole table was written."
+
 .. csv-table:: Aims of the specification not met
    :header: item, state
    :widths: 25, 75
 
-   "ci_wall_time", "missed. The specification aims CI at 30 minutes; the whole .ci/run on a clean clone took 38 minutes of wall time on 8 cores with four signoff jobs at once (36 minutes with eight, when the top bench came within a minute of its time-out). The block's spec check alone took 1935 s of it, most in the top, psrr and inl_sampled benches at three corners (the CPU-time table)."
+   "ci_wall_time", "missed. The specification aims CI at 30 minutes; the whole .ci/run on a clean clone on 2026-12-25 took 104 minutes of wall time and 476 CPU minutes on 8 cores with four signoff jobs at once, 6015 s of it in the block's signoff (5573 s of spec, 441 s of planted faults). The Makefile now starts five jobs at once, which has not been timed in a whole run."
 
 .. csv-table:: Codes that the histogram test does not judge
    :header: item, state

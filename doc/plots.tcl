@@ -330,9 +330,31 @@ foreach {name label} $panels {
         dict set waves $phase $wave
         lassign [::matramp::measure::samples $wave psrr_${name}_$phase] wave_times wave_values
         set moved [::matramp::measure::values_at $wave_times $wave_values $window_times psrr_${name}_$phase]
+        # the lowest and highest difference of each 25 ns, in time order, so
+        # that the picture keeps every peak and stays under 100 kB
         set rows ""
+        set bin ""
+        set kept {}
         foreach time $window_times value $window_values other $moved {
-            append rows [format "%.5f %.5f\n" [expr {($time - $start) * 1e6}] [expr {($other - $value) * 1e3}]]
+            set point [list [expr {($time - $start) * 1e6}] [expr {($other - $value) * 1e3}]]
+            set here [expr {int(floor(($time - $start) / 25e-9))}]
+            if {$here ne $bin} {
+                foreach sample [lsort -real -index 0 -unique $kept] {
+                    append rows [format "%.5f %.5f\n" {*}$sample]
+                }
+                set bin $here
+                set kept [list $point $point]
+            } else {
+                if {[lindex $point 1] < [lindex $kept 0 1]} {
+                    lset kept 0 $point
+                }
+                if {[lindex $point 1] > [lindex $kept 1 1]} {
+                    lset kept 1 $point
+                }
+            }
+        }
+        foreach sample [lsort -real -index 0 -unique $kept] {
+            append rows [format "%.5f %.5f\n" {*}$sample]
         }
         write_text [file join $work supply_rejection_${name}_$phase.dat] $rows
     }
@@ -342,7 +364,7 @@ foreach {name label} $panels {
 
 set body [string cat \
     "set multiplot\n" \
-    [title supply_rejection [format "OUT with a 50 mV supply sine less OUT without it, four phases against CLK, psrr bench at tt\ndrawn cells extracted, the rest schematic, worst %.2f mV at 1 MHz (%d deg) and %.2f mV at 10 MHz (%d deg)" \
+    [title supply_rejection [format "OUT with a 50 mV supply sine less OUT without it, four phases against CLK, psrr bench at tt\ndrawn cells extracted, worst %.2f mV at 1 MHz (%d deg), %.2f mV at 10 MHz (%d deg)" \
         {*}[dict get $peaks 1mhz] {*}[dict get $peaks 10mhz]]] \
     "set lmargin at screen 0.11\nset rmargin at screen 0.97\nset grid\n" \
     "set yrange \[-2.4:2.4\]\nset ytics 1\nset xrange \[0:*\]\nset autoscale xfix\n" \
@@ -360,7 +382,7 @@ foreach {name label} $panels top {0.88 0.51} bottom {0.54 0.17} last {0 1} {
     }
     set curves {}
     foreach phase $phases colour {'navy' 'dark-green' 'dark-orange' 'dark-magenta'} {
-        lappend curves "'[file join $work supply_rejection_${name}_$phase.dat]' using 1:2 with lines lw 0.6 lc $colour title '$phase deg'"
+        lappend curves "'[file join $work supply_rejection_${name}_$phase.dat]' using 1:2 with lines lw 1.0 lc $colour title '$phase deg'"
     }
     append body "set ylabel 'OUT difference (mV)'\nplot [join $curves {, }]\n"
 }

@@ -58,36 +58,36 @@ signoff/pending with their reasons. The drawn cells' own configurations
 <!-- results table: written by doc/results.tcl from the whole signoff run -->
 | row | limit | tt | ss_cold | ff_hot | margin | from | status |
 |---|---|---|---|---|---|---|---|
-| inl | at most 120 uV | 3.307 | 4.283 | 5.397 | 115 uV | extracted core | met on the schematic |
-| inl_stretch | at most 60 uV | 3.307 | 4.283 | 5.397 | 54.6 uV | extracted core | met on the schematic (stretch) |
-| duration | at least 48.75, at most 51.25 us | 49.49 | 49.52 | 49.64 | 0.737 us | model | met on the schematic |
-| trim_reaches_slow | at least 50 us | 63.54 | 73.37 | 53.06 | 3.06 us | extracted core | met on the schematic |
-| trim_reaches_fast | at most 50 us | 40.43 | 47.08 | 33.97 | 2.92 us | extracted core | met on the schematic |
-| psrr | at most 1.6 mV | 1.178 | 1.403 | 1.287 | 0.197 mV | extracted core | met on the schematic |
-| psrr_10mhz | at most 1.6 mV | 1.047 | 0.8608 | 0.7985 | 0.553 mV | extracted core | met on the schematic (stretch) |
-| phase_margin | at least 55 deg | 71.01 | 71.13 | 65.25 | 10.2 deg | extracted core | met on the schematic |
-| stability_follower | at least 55 deg | 70.89 | 71.21 | 74.5 | 15.9 deg | extracted core | met on the schematic |
-| reset_settling | at most 2 us | 0.4062 | 0.9654 | 0.3355 | 1.03 us | extracted core | met on the schematic |
-| supply_current | at most 110 uA | 73.86 |  |  | 36.1 uA | extracted core | met on the schematic |
+| inl | at most 120 uV | 3.432 | 4.441 | 5.482 | 115 uV | extracted core | met on the schematic |
+| inl_stretch | at most 60 uV | 3.432 | 4.441 | 5.482 | 54.5 uV | extracted core | met on the schematic (stretch) |
+| duration | at least 48.75, at most 51.25 us | 49.76 | 49.61 | 49.71 | 0.859 us | model | met on the schematic |
+| trim_reaches_slow | at least 50 us | 63.84 | 73.8 | 53.26 | 3.26 us | extracted core | met on the schematic |
+| trim_reaches_fast | at most 50 us | 40.35 | 46.97 | 33.93 | 3.03 us | extracted core | met on the schematic |
+| psrr | at most 1.6 mV | 0.4411 | 0.6402 | 0.3909 | 0.96 mV | extracted core | met on the schematic |
+| psrr_10mhz | at most 1.6 mV | 0.9992 | 1.084 | 1.326 | 0.274 mV | extracted core | met on the schematic (stretch) |
+| phase_margin | at least 55 deg | 69.11 | 65.36 | 61.06 | 6.06 deg | extracted core | met on the schematic |
+| stability_follower | at least 55 deg | 70.87 | 71.19 | 74.48 | 15.9 deg | extracted core | met on the schematic |
+| reset_settling | at most 2 us | 0.3463 | 0.6849 | 0.2916 | 1.32 us | extracted core | met on the schematic |
+| supply_current | at most 110 uA | 73.87 |  |  | 36.1 uA | extracted core | met on the schematic |
 | function_tt_span | at least 1 V | 1.026 |  |  | 0.0259 V | extracted core | met on the schematic |
 | function_tt_decision | at least 1 | 1 |  |  | 0 | extracted core | met on the schematic |
 | function_span | at least 1 V | 1.026 | 1.035 | 1.021 | 0.0209 V | extracted core | met on the schematic |
 | function_decision | at least 1 | 1 | 1 | 1 | 0 | extracted core | met on the schematic |
-| histogram_dnl | at most 0.05 LSB | 0.03329 | 0.02706 | 0.04222 | 0.00778 LSB | model | met on the schematic |
-| histogram_hits | at least 200 | 6026 | 6108 | 6058 | 5.83e+03 | model | met on the schematic |
-| model_agreement | at most 1 % | 0.01548 | 0.02896 | 0.004667 | 0.971 % | model against extracted core | met on the schematic |
+| histogram_dnl | at most 0.05 LSB | 0.03443 | 0.02752 | 0.03983 | 0.0102 LSB | model | met on the schematic |
+| histogram_hits | at least 200 | 6120 | 6104 | 6058 | 5.86e+03 | model | met on the schematic |
+| model_agreement | at most 1 % | 0.01681 | 0.02876 | 0.005344 | 0.971 % | model against extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | RTL on the model | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | RTL on the model | met |
 | flow_violations | at most 0 | 0 |  |  | 0 | routed logic, extracted | met |
 | flow_slack_slow | at least 0 ns | 0.6116 |  |  | 0.612 ns | routed logic, extracted | met |
 | flow_slack_fast | at least 0 ns | 0.1525 |  |  | 0.152 ns | routed logic, extracted | met |
-| trim_reaches_slow_3sigma | at least 50 us | 62.84 | 72.35 | 52.63 | 2.63 us | extracted core | met on the schematic |
-| trim_reaches_fast_3sigma | at most 50 us | 40.82 | 47.65 | 34.23 | 2.35 us | extracted core | met on the schematic |
+| trim_reaches_slow_3sigma | at least 50 us | 63.06 | 72.68 | 52.78 | 2.78 us | extracted core | met on the schematic |
+| trim_reaches_fast_3sigma | at most 50 us | 40.76 | 47.56 | 34.2 | 2.44 us | extracted core | met on the schematic |
 | noise_walk | at most 150 uV | 391.7 | 390 | 388.5 | -242 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
-| noise_out | at most 100 uV | 203.6 | 155.8 | 247.3 | -147 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
-| inl_sampled | at most 120 uV | 31.33 | 58.23 | 15.23 | 61.8 uV | extracted core | met on the schematic |
-| inl_sampled_sum | at least 0.35 V | 0.3632 | 0.3697 | 0.3562 | 0.00624 V | extracted core | met on the schematic |
-| inl_sampled_tau | at most 40 ns | 29.24 | 38.55 | 22.03 | 1.45 ns | extracted core | met on the schematic |
+| noise_out | at most 100 uV | 205.1 | 153.1 | 252.1 | -152 uV | extracted core, .noise estimate | missed on the schematic (stretch) |
+| inl_sampled | at most 120 uV | 29.34 | 54.58 | 18.8 | 65.4 uV | extracted core | met on the schematic |
+| inl_sampled_sum | at least 0.35 V | 0.3629 | 0.3693 | 0.3559 | 0.00586 V | extracted core | met on the schematic |
+| inl_sampled_tau | at most 40 ns | 28.97 | 38.24 | 22.43 | 1.76 ns | extracted core | met on the schematic |
 <!-- end of results table -->
 
 ## Use
