@@ -153,17 +153,19 @@ figures: layout
 # runs several at once by itself
 PLOTS := $(BUILD)/plots
 
+# the psrr bench's 10 MHz phases outside the whole run, which takes one
+EVERY_PHASE := PSRR_10MHZ_PHASES="0 90 180 270"
+
 plots: all
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed (Debian package gnuplot-nox)"; exit 1; }
-	PSRR_10MHZ_PHASES="0 90 180 270" signoff sim signoff/matramp.toml inl psrr --corner tt --samples 0 -j 1 --out $(PLOTS)/transistor
+	$(EVERY_PHASE) signoff sim signoff/matramp.toml inl psrr --corner tt --samples 0 -j 1 --out $(PLOTS)/transistor
 	signoff sim signoff/matramp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/model
 	tclsh doc/plots.tcl -work $(PLOTS) $(PLOTS)/transistor $(PLOTS)/model
 
-# the psrr bench with the 10 MHz sine at all four phases at every corner, which
-# the whole run takes at one phase; its figures are kept in the note on supply
-# rejection at the worst phase
+# the psrr bench with every 10 MHz phase at every corner; its figures are kept
+# in the note on supply rejection at the worst phase
 psrr-phases: all
-	PSRR_10MHZ_PHASES="0 90 180 270" signoff sim signoff/matramp.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/psrr-phases
+	$(EVERY_PHASE) signoff sim signoff/matramp.toml psrr --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/psrr-phases
 
 # CPU time of each bench at each corner, written to doc/cpu_time.rst
 cpu-times: all

@@ -330,31 +330,9 @@ foreach {name label} $panels {
         dict set waves $phase $wave
         lassign [::matramp::measure::samples $wave psrr_${name}_$phase] wave_times wave_values
         set moved [::matramp::measure::values_at $wave_times $wave_values $window_times psrr_${name}_$phase]
-        # the lowest and highest difference of each 25 ns, in time order, so
-        # that the picture keeps every peak and stays under 100 kB
         set rows ""
-        set bin ""
-        set kept {}
         foreach time $window_times value $window_values other $moved {
-            set point [list [expr {($time - $start) * 1e6}] [expr {($other - $value) * 1e3}]]
-            set here [expr {int(floor(($time - $start) / 25e-9))}]
-            if {$here ne $bin} {
-                foreach sample [lsort -real -index 0 -unique $kept] {
-                    append rows [format "%.5f %.5f\n" {*}$sample]
-                }
-                set bin $here
-                set kept [list $point $point]
-            } else {
-                if {[lindex $point 1] < [lindex $kept 0 1]} {
-                    lset kept 0 $point
-                }
-                if {[lindex $point 1] > [lindex $kept 1 1]} {
-                    lset kept 1 $point
-                }
-            }
-        }
-        foreach sample [lsort -real -index 0 -unique $kept] {
-            append rows [format "%.5f %.5f\n" {*}$sample]
+            append rows [format "%.5f %.5f\n" [expr {($time - $start) * 1e6}] [expr {($other - $value) * 1e3}]]
         }
         write_text [file join $work supply_rejection_${name}_$phase.dat] $rows
     }
