@@ -454,10 +454,10 @@ release is cut while one stands. The list is copied from signoff/pending by
    :header: item, state
    :widths: 25, 75
 
-   "budget_opamp_gain", "missed at ff_hot. The op-amp's open-loop gain is about 65 dB at ff_hot against the plan's 86 dB (93 and 97 dB at tt and ss_cold; opamp bench, drawn cell), and 60.7 dB at the crossing of ff, 125 C and 1.62 V (make crossings). The ramp's own INL stays within a few uV at ff_hot and reads 28.3 uV at that crossing (inl bench, drawn cells extracted), so no fix has been tried."
+   "budget_opamp_gain", "missed at ff_hot. The op-amp's open-loop gain is 65.1 to 65.8 dB over the ramp at ff_hot against the plan's 86 dB (87.6 to 92.7 dB at tt and 85.8 to 96.0 dB at ss_cold; opamp bench in make cpu-times on 2026-12-25, drawn cell). The ramp's own INL reads 5.5 uV at ff_hot in the whole CI run, so no fix has been tried. The 60.7 dB at the crossing of ff, 125 C and 1.62 V comes from the op-amp before its lvt loads and has not been measured since."
    "budget_bias_vds", "missed at ss_cold. The sink's lower devices sit at 0.179 V of drain-source voltage at ss, -40 C and 1.62 V against the plan's 0.20 V (bias bench and make crossings, schematic bias and drawn sink). The sink is in weak inversion and still saturated there: its current moves by -0.011% between 0.40 and 0.35 V of the summing node at that corner (sink bench)."
    "budget_opamp_current", "missed. The op-amp draws about 70 uA at tt against the plan's 45 uA (20 uA first stage and bias, 25 uA output stage; opamp cell bench, drawn cell). A tail of 20 uA sets the loop's bandwidth and a class-AB quiescent current near 24 uA keeps the sampled INL low. The supply row, 110 uA at tt, is met."
-   "budget_stop_switch_restart", "missed at ff_hot by 0.2 uV. The restart step reads -2.8, -3.1 and -20.2 uV at tt, ss_cold and ff_hot (stop_switch bench, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
+   "budget_stop_switch_restart", "missed at ff_hot by 2.8 uV. The restart step reads -2.7, -3.0 and -22.8 uV at tt, ss_cold and ff_hot (stop_switch bench in make cpu-times on 2026-12-25, drawn stop and reset switches) against the plan's 20 uV. It is a fixed offset of the start level, which the specification leaves untrimmed."
 
 .. csv-table:: Checks that the whole run narrows
    :header: item, state
@@ -472,6 +472,12 @@ release is cut while one stands. The list is copied from signoff/pending by
    "budget_cpu_whole_run", "missed. The plan allows 150 CPU minutes for the whole run (75 minutes on 2 cores). In make cpu-times on 2026-12-25 the psrr bench's nine runs took 117 to 122 CPU minutes a corner, 13 minutes a run, so its six runs in the whole run come to about 80 CPU minutes a corner (estimated from those runs, not timed); top took 19 CPU minutes at tt, inl 9.4 to 11.5 minutes a corner and supply 18 minutes. The whole .ci/run on a clean clone on 2026-12-25 took 476 CPU minutes, and a 2-core machine would not finish CI within 120 minutes."
    "budget_single_run", "missed. The plan allows 10 minutes of one idle core for a run. In make cpu-times on 2026-12-25, four benches at once on 8 cores, top at tt took 1138 s of CPU time and at ss_cold and ff_hot ran past 20 minutes, supply took 1087 to 1115 s, and each full-ramp run of the psrr bench about 13 minutes. No run was timed on an idle core."
    "cpu_time_table", "not regenerated. The CPU-time table in doc/ predates the psrr bench of four phases against a sine-free run: make cpu-times on 2026-12-25 ran every bench up to psrr and was stopped before inl_sampled, model, logic and flow, and top at ss_cold and ff_hot timed out in it, so no whole table was written."
+
+.. csv-table:: Runs of the specification not repeated since the circuit changed
+   :header: item, state
+   :widths: 25, 75
+
+   "crossings_rerun", "not run. The block benches at the crossings of the ranges (make crossings, doc/crossings.rst) were last run before the op-amp's loads became lvt, pbias and vcn were decoupled and the reset switch's sum-side nfet became lvt, so their table does not describe these cells."
 
 .. csv-table:: Aims of the specification not met
    :header: item, state
