@@ -99,7 +99,8 @@ VSS                       supply                 ground
 VREF                      in         analog      1.2 V reference for the ladder and vg
 IBIAS                     in         analog      1 uA bias current, sourced into the pin
 CLK                       in         clock       2 MHz clock of the logic and the comparator
-RST_N                     in         async       reset, active low, released on a falling CLK edge
+RST_N                     in         async       reset, active low, released on a falling CLK edge,
+                                                 low for at least 200 us after power-up
 RUN                       in         CLK         full ramps repeat while high after CAL_DONE
 RECAL                     in         CLK         starts a new search, at the next stop of a full ramp
 TRIM_IN[5:0]              in         CLK         stored code, bits 5 to 1 loaded when TRIM_LOAD is high
@@ -153,6 +154,15 @@ ff_hot     ff       1.98 V  125 C   low
 Sequence and timing
 -------------------
 
+RST_N must stay low for at least 200 us after VDD, VREF and IBIAS reach their
+values. The bias chain charges the gates of its long mirror and cascode devices
+from 50 nA, and the sink current at code 0 settles within 0.2% of its final
+value (a third of a trim step) 77, 85 and 102 us after a 2 us ramp of all three
+at tt, ss_cold and ff_hot (startup bench, signoff sim on 2026-12-25, schematic
+bias and ladder with the drawn cells extracted). The sink current overshoots
+on the way, so a search started earlier counts too few clocks in its first
+trial, drops bit 5 and can end in CAL_FAULT.
+
 While RST_N is low the integrator is held in reset, and RAMP_VALID, CAL_DONE,
 CAL_FAULT, TRIM and COUNT are 0. The search starts on the first rising edge
 of CLK after RST_N is released, with code 32 under trial. Each trial ramp runs
@@ -188,6 +198,9 @@ that stop until RUN rises again or a new search starts.
 RECAL starts a new search at once when the ramp is idle or held, and at the next
 stop when it comes during a full ramp, so that no acquire window is cut short.
 A RECAL during a search is ignored. A new search clears CAL_DONE and CAL_FAULT.
+The held code sets the slope only at the temperature and supply of its search,
+so a change of either must be followed by a search (RECAL) before a histogram
+test.
 
 TRIM_LOAD is read when a search starts, at reset release or at a RECAL. When it
 is high, bits 5 to 1 of TRIM_IN are loaded, bit 0 alone is searched, and the

@@ -343,3 +343,10 @@ The plan was changed for each, as follows.
      - serious
      - lvt first-stage loads keep MK1 saturated; pbias and vcn decoupled.
      - psrr rows, four phases against a sine-free run.
+   * - R35
+     - RST_N released 18 us after a 2 us supply ramp at ss_cold, where the
+       sink current settles 85 us after the ramp, so the first trials time a
+       wrong slope.
+     - serious
+     - RST_N low 200 us after power-up.
+     - startup_settle row.
