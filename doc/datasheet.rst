@@ -335,6 +335,7 @@ much. The design note "Extracted MIM capacitors read high" gives the figures.
    "inl_sampled", "inl_sampled", "at most 120 uV", "29.34", "54.58", "18.8", "65.4 uV", "extracted core", "met"
    "inl_sampled_sum", "inl_sampled", "at least 0.35 V", "0.3629", "0.3693", "0.3559", "0.00586 V", "extracted core", "met"
    "inl_sampled_tau", "inl_sampled", "at most 40 ns", "28.97", "38.24", "22.43", "1.76 ns", "extracted core", "met"
+   "startup_settle", "startup", "at most 200 us", "76.57", "84.82", "101.6", "98.4 us", "extracted core", "met"
    "logic_power", "flow", "none, uW", "15.01", "", "", "", "routed logic, extracted", "printed"
 
 .. end of results table
@@ -482,7 +483,7 @@ release is cut while one stands. The list is copied from signoff/pending by
    :header: item, state
    :widths: 25, 75
 
-   "budget_cpu_whole_run", "missed. The plan allows 150 CPU minutes for the whole run (75 minutes on 2 cores). In make cpu-times on 2026-12-25 the psrr bench's nine runs took 117 to 122 CPU minutes a corner, 13 minutes a run, so its six runs in the whole run come to about 80 CPU minutes a corner (estimated from those runs, not timed); top took 19 CPU minutes at tt, inl 9.4 to 11.5 minutes a corner and supply 18 minutes. The whole .ci/run on a clean clone on 2026-12-25 took 476 CPU minutes, and a 2-core machine would not finish CI within 120 minutes."
+   "budget_cpu_whole_run", "missed. The plan allows 150 CPU minutes for the whole run (75 minutes on 2 cores). In make cpu-times on 2026-12-25 the psrr bench's nine runs took 117 to 122 CPU minutes a corner, 13 minutes a run, so its six runs in the whole run come to about 80 CPU minutes a corner (estimated from those runs, not timed); top took 19 CPU minutes at tt, inl 9.4 to 11.5 minutes a corner and supply 18 minutes; the startup bench took 64 to 69 s a corner (signoff sim, one run at a time, 2026-12-25). The whole .ci/run on a clean clone on 2026-12-25, with the startup bench, took 455 CPU minutes, and a 2-core machine would not finish CI within 120 minutes."
    "budget_single_run", "missed. The plan allows 10 minutes of one idle core for a run. In make cpu-times on 2026-12-25, four benches at once on 8 cores, top at tt took 1138 s of CPU time and at ss_cold and ff_hot ran past 20 minutes, supply took 1087 to 1115 s, and each full-ramp run of the psrr bench about 13 minutes. No run was timed on an idle core."
    "cpu_time_table", "not regenerated. The CPU-time table in doc/ predates the psrr bench of four phases against a sine-free run: make cpu-times on 2026-12-25 ran every bench up to psrr and was stopped before inl_sampled, model, logic and flow, and top at ss_cold and ff_hot timed out in it, so no whole table was written."
 
@@ -496,7 +497,7 @@ release is cut while one stands. The list is copied from signoff/pending by
    :header: item, state
    :widths: 25, 75
 
-   "ci_wall_time", "missed. The specification aims CI at 30 minutes; the whole .ci/run on a clean clone on 2026-12-25 took 104 minutes of wall time and 476 CPU minutes on 8 cores with four signoff jobs at once, 6015 s of it in the block's signoff (5573 s of spec, 441 s of planted faults). The Makefile now starts five jobs at once, which has not been timed in a whole run."
+   "ci_wall_time", "missed. The specification aims CI at 30 minutes; the whole .ci/run on a clean clone on 2026-12-25 (with the startup bench) took 84 minutes of wall time (5068 s) and 455 CPU minutes on 8 cores with five signoff jobs at once, 4819 s of it in the block's signoff (4343 s of spec, 475 s of planted faults)."
 
 .. csv-table:: Codes that the histogram test does not judge
    :header: item, state

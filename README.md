@@ -88,6 +88,7 @@ signoff/pending with their reasons. The drawn cells' own configurations
 | inl_sampled | at most 120 uV | 29.34 | 54.58 | 18.8 | 65.4 uV | extracted core | met on the schematic |
 | inl_sampled_sum | at least 0.35 V | 0.3629 | 0.3693 | 0.3559 | 0.00586 V | extracted core | met on the schematic |
 | inl_sampled_tau | at most 40 ns | 28.97 | 38.24 | 22.43 | 1.76 ns | extracted core | met on the schematic |
+| startup_settle | at most 200 us | 76.57 | 84.82 | 101.6 | 98.4 us | extracted core | met on the schematic |
 <!-- end of results table -->
 
 ## Use
