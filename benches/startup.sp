@@ -1,19 +1,20 @@
 matramp bias and sink start-up from a supply ramp, integrator held in reset
 * trapezoidal integration rings on the sensed current by 0.18% at ff_hot
 .options num_threads=1 method=gear
-.csparam ramp = 2e-6
+.param ramp = 2u
+.csparam ramp = {ramp}
 
-* supply, reference and bias current rise together in 2 us
-vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-vref vref_source 0 dc {vref} pwl(0 0 2u {vref})
+* supply, reference and bias current rise together
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vref vref_source 0 dc {vref} pwl(0 0 {ramp} {vref})
 rref vref_source vref 100
-iref 0 ibias dc {ibias} pwl(0 0 2u {ibias})
+iref 0 ibias dc {ibias} pwl(0 0 {ramp} {ibias})
 rbias ibias 0 1g
 xbias ibias nbias ncas pbias vdd 0 matramp_bias
 xladder vref tapsel cref vg vdd 0 matramp_ladder
 
 * logic outputs while RST_N is low: reset closed, sink not stopped, code 0
-vrst rst_source 0 dc {vdd} pwl(0 0 2u {vdd})
+vrst rst_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rrst rst_source rst 1k
 rstop stop 0 1k
 rtapsel tapsel 0 1k

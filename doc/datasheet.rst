@@ -159,9 +159,9 @@ values. The bias chain charges the gates of its long mirror and cascode devices
 from 50 nA, and the sink current at code 0 settles within 0.2% of its final
 value (a third of a trim step) 77, 85 and 102 us after a 2 us ramp of all three
 at tt, ss_cold and ff_hot (startup bench, signoff sim on 2026-12-25, schematic
-bias and ladder with the drawn cells extracted). The sink current overshoots
-on the way, so a search started earlier counts too few clocks in its first
-trial, drops bit 5 and can end in CAL_FAULT.
+bias and ladder with the drawn cells extracted). A search started earlier
+times its trials on an unsettled current and can drop a bit that the settled
+current would keep.
 
 While RST_N is low the integrator is held in reset, and RAMP_VALID, CAL_DONE,
 CAL_FAULT, TRIM and COUNT are 0. The search starts on the first rising edge
@@ -485,7 +485,7 @@ release is cut while one stands. The list is copied from signoff/pending by
 
    "budget_cpu_whole_run", "missed. The plan allows 150 CPU minutes for the whole run (75 minutes on 2 cores). In make cpu-times on 2026-12-25 the psrr bench's nine runs took 117 to 122 CPU minutes a corner, 13 minutes a run, so its six runs in the whole run come to about 80 CPU minutes a corner (estimated from those runs, not timed); top took 19 CPU minutes at tt, inl 9.4 to 11.5 minutes a corner and supply 18 minutes; the startup bench took 64 to 69 s a corner (signoff sim, one run at a time, 2026-12-25). The whole .ci/run on a clean clone on 2026-12-25, with the startup bench, took 455 CPU minutes, and a 2-core machine would not finish CI within 120 minutes."
    "budget_single_run", "missed. The plan allows 10 minutes of one idle core for a run. In make cpu-times on 2026-12-25, four benches at once on 8 cores, top at tt took 1138 s of CPU time and at ss_cold and ff_hot ran past 20 minutes, supply took 1087 to 1115 s, and each full-ramp run of the psrr bench about 13 minutes. No run was timed on an idle core."
-   "cpu_time_table", "not regenerated. The CPU-time table in doc/ predates the psrr bench of four phases against a sine-free run: make cpu-times on 2026-12-25 ran every bench up to psrr and was stopped before inl_sampled, model, logic and flow, and top at ss_cold and ff_hot timed out in it, so no whole table was written."
+   "cpu_time_table", "not regenerated. The CPU-time table in doc/ predates the psrr bench of four phases against a sine-free run: make cpu-times on 2026-12-25 ran every bench up to psrr and was stopped before inl_sampled, model, logic and flow, and top at ss_cold and ff_hot timed out in it, so no whole table was written. The startup bench is in no table yet."
 
 .. csv-table:: Runs of the specification not repeated since the circuit changed
    :header: item, state
